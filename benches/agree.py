@@ -1,0 +1,86 @@
+"""Three whole-macro runs from reset at 0 and +-50% of full scale, at the corner signoff gives."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+import codes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+FRACTIONS = (0.0, 0.5, -0.5)
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
+
+
+def inline(path):
+    """The file with its project includes expanded, as signoff does for plain decks."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line.strip())
+        if match:
+            target = match.group(1).strip("\"'").replace("$ROOT", str(ROOT))
+            lines.extend(inline(ROOT / target if not os.path.isabs(target) else target))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def deck(vin_frac, header, netlist, trace):
+    body = inline(ROOT / "benches" / "convert.sp")[1:]
+    body = [line for line in body if not line.startswith(("wrdata", ".end"))]
+    control = body.index(".control")
+    return "\n".join(
+        [f"HOULA conversion from reset at {vin_frac:+.2f} of full scale",
+         f".include {header}", f".include {netlist}", f".param vin_frac={vin_frac}"]
+        + body[:control]
+        + [".control", "set num_threads=1"]
+        + body[control + 1:]
+        + [f"wrdata {trace} v(code2) v(code1) v(code0) v(valid) v(ready)", "quit", ".endc", ".end", ""])
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"agree: environment: {error}", file=sys.stderr)
+        return 1
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    runs = []
+    for index, vin_frac in enumerate(FRACTIONS):
+        trace = run_dir / f"codes_{index}.txt"
+        path = run_dir / f"convert_{index}.sp"
+        path.write_text(deck(vin_frac, header, netlist, trace))
+        log = open(run_dir / f"convert_{index}.log", "w")
+        runs.append((vin_frac, trace, subprocess.Popen(["ngspice", "-b", str(path)], stdout=log,
+                                                       stderr=subprocess.STDOUT, cwd=run_dir)))
+
+    worst = 0.0
+    failed = False
+    for vin_frac, trace, process in runs:
+        if process.wait() != 0:
+            print(f"agree: ngspice failed at {vin_frac:+.2f}", file=sys.stderr)
+            failed = True
+            continue
+        try:
+            found = codes.valid_codes(codes.read_trace(trace), vdd)
+        except (OSError, codes.TraceError) as error:
+            print(f"agree: {vin_frac:+.2f}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        error = codes.error_fsr_pct(found, vin_frac)
+        label = f"{vin_frac:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+        print(f"mean_code_{label} = {found.mean():.5f}")
+        worst = max(worst, error)
+    if failed:
+        return 1
+    print(f"transistor_error_fsr_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

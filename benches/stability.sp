@@ -1,0 +1,141 @@
+OTA loop stability in both integrator configurations and of the CM loop
+
+* LOOP FIXTURE
+* The OTA on its real integrator network with the phases held at DC. Inductors of 1 GH keep the DC operating
+* point: one pair closes each integrator at DC (cf to the opposite summing node), and one drives the CMFB node
+* from its continuous-time equivalent, since the switched-capacitor CMFB leaves that node floating at DC.
+* All of them are open circuits above a few hertz.
+.subckt loop_fixture vdd vss p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b o1p o1n n1p n1n o2p o2n n2p n2n outp outn
+
+* IBIAS from a PMOS mirror on VDD
+iref mref vss {ibias}
+xmref mref mref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsrc ibias mref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rpd pd vss 1k
+rpdb pd_b vdd 1k
+xbias vdd vss ibias pd pd_b ib bias
+
+* REFERENCES AND INPUT
+* Taps stand for the string through 2 kOhm, the input through its 1 kOhm source.
+vmidsrc vmid_s vss 0.9
+rvmid vmid_s vmid 2k
+rvcmi vmid_s vcmi 2k
+rdacp vmid_s dac_p 2k
+rdacn vmid_s dac_n 2k
+vinsrc in_s vss {vcm_in}
+rinp in_s inp 1k
+rinn in_s inn 1k
+rrst rst vss 1k
+rrstb rst_b vdd 1k
+
+* DUT AND LOAD
+xota vdd vss sum1p sum1n sum2p sum2n outp outn o1p o1n o2p o2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b vmid ib pd pd_b ota
+xnet vdd vss inp inn dac_p dac_n vcmi vmid sum1p sum1n n1p n1n sum2p sum2n n2p n2n outp outn
++ p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b sc_network
+ccompp outp vss 40f  $ estimated input load of four comparators
+ccompn outn vss 40f
+
+* DC PATHS
+lf1p n1p sum1n 1e9
+lf1n n1n sum1p 1e9
+lf2p n2p sum2n 1e9
+lf2n n2n sum2p 1e9
+bcm cmdc vss v = v(xota.vbn) + 0.5*(v(outp) + v(outn)) - v(vmid)
+lcm xota.cmfb cmdc 1e9
+.ends loop_fixture
+
+* PHASE LEVELS
+vsup vdd 0 {vdd}
+rhi hi vdd 1k
+rlo lo 0 1k
+
+* DIFFERENTIAL LOOP, TIAN INJECTION
+* The break is at the Cf pins of the active integrator, between the OTA (o) and the network (n). The v copies
+* inject a differential voltage in series, the i copies a differential current into the network side.
+xa_v vdd 0 hi lo hi lo lo hi lo hi ao1p ao1n an1p an1n a2p a2n a2p a2n aoutp_v aoutn_v loop_fixture
+vavp an1p ao1p dc 0 ac 0.5
+vavn an1n ao1n dc 0 ac 0.5 180
+xa_i vdd 0 hi lo hi lo lo hi lo hi bo1p bo1n bn1p bn1n b2p b2n b2p b2n aoutp_i aoutn_i loop_fixture
+vaip bn1p bo1p 0
+vain bn1n bo1n 0
+iaip 0 bn1p dc 0 ac 0.5
+iain 0 bn1n dc 0 ac 0.5 180
+
+xb_v vdd 0 lo hi lo hi hi lo hi lo c1p c1n c1p c1n co2p co2n cn2p cn2n boutp_v boutn_v loop_fixture
+vbvp cn2p co2p dc 0 ac 0.5
+vbvn cn2n co2n dc 0 ac 0.5 180
+xb_i vdd 0 lo hi lo hi hi lo hi lo d1p d1n d1p d1n do2p do2n dn2p dn2n boutp_i boutn_i loop_fixture
+vbip dn2p do2p 0
+vbin dn2n do2n 0
+ibip 0 dn2p dc 0 ac 0.5
+ibin 0 dn2n dc 0 ac 0.5 180
+
+* COMMON-MODE LOOP
+* The CMFB node is held by 1 uF to an AC source, which opens the loop there, and the gain from it to the
+* output common mode is taken. A second copy drives both outputs and gives the divider from the outputs
+* back to the CMFB node. The loop gain is their product with the sign of negative feedback.
+xa_cm vdd 0 hi lo hi lo lo hi lo hi e1p e1n e1p e1n e2p e2n e2p e2n acmp acmn loop_fixture
+cacm xa_cm.xota.cmfb acm_ac 1u
+vacm acm_ac 0 dc 0 ac 1
+xa_beta vdd 0 hi lo hi lo lo hi lo hi f1p f1n f1p f1n f2p f2n f2p f2n aforce aforce loop_fixture
+vaforce aforce 0 dc 0.9 ac 1
+
+xb_cm vdd 0 lo hi lo hi hi lo hi lo g1p g1n g1p g1n g2p g2n g2p g2n bcmp bcmn loop_fixture
+cbcm xb_cm.xota.cmfb bcm_ac 1u
+vbcm bcm_ac 0 dc 0 ac 1
+xb_beta vdd 0 lo hi lo hi hi lo hi lo h1p h1n h1p h1n h2p h2n h2p h2n bforce bforce loop_fixture
+vbforce bforce 0 dc 0.9 ac 1
+
+.control
+ac dec 40 10 1g
+
+* integrator 1
+let tv = -(v(ao1p) - v(ao1n)) / (v(an1p) - v(an1n))
+let idrv = -(i(vaip) - i(vain))
+let ti = -idrv / (1 + idrv)
+let t1 = (tv*ti - 1) / (tv + ti + 2)
+let t1db = db(t1)
+let t1ph = 180 + 180/pi*cph(t1)
+meas ac ugf1 when t1db=0 cross=1
+meas ac pm1 find t1ph at=ugf1
+
+* integrator 2
+let tv = -(v(co2p) - v(co2n)) / (v(cn2p) - v(cn2n))
+let idrv = -(i(vbip) - i(vbin))
+let ti = -idrv / (1 + idrv)
+let t2 = (tv*ti - 1) / (tv + ti + 2)
+let t2db = db(t2)
+let t2ph = 180 + 180/pi*cph(t2)
+meas ac ugf2 when t2db=0 cross=1
+meas ac pm2 find t2ph at=ugf2
+
+* CM loop
+let tca = -0.5*(v(acmp) + v(acmn)) * v(xa_beta.xota.cmfb) / v(aforce)
+let tcadb = db(tca)
+let tcaph = 180 + 180/pi*cph(tca)
+meas ac ugfca when tcadb=0 cross=1
+meas ac pmca find tcaph at=ugfca
+let tcb = -0.5*(v(bcmp) + v(bcmn)) * v(xb_beta.xota.cmfb) / v(bforce)
+let tcbdb = db(tcb)
+let tcbph = 180 + 180/pi*cph(tcb)
+meas ac ugfcb when tcbdb=0 cross=1
+meas ac pmcb find tcbph at=ugfcb
+
+* OTA gain at 10 Hz, outputs over inputs in the closed integrator 1
+let aol = (v(aoutp_v) - v(aoutn_v)) / (v(xa_v.xota.inpi) - v(xa_v.xota.inni))
+let aoldb = db(aol)
+meas ac gain10 find aoldb at=10
+
+let pm_cm = min(pmca, pmcb)
+let ugf1_mhz = ugf1/1e6
+let ugf2_mhz = ugf2/1e6
+echo "pm_int1_deg = $&pm1"
+echo "pm_int2_deg = $&pm2"
+echo "pm_cmfb_deg = $&pm_cm"
+echo "ugf_int1_mhz = $&ugf1_mhz"
+echo "ugf_int2_mhz = $&ugf2_mhz"
+echo "dc_gain_db = $&gain10"
+echo "pm_cmfb_int1_deg = $&pmca"
+echo "pm_cmfb_int2_deg = $&pmcb"
+.endc
+.end

@@ -1,0 +1,101 @@
+* LOW-VT TRANSMISSION GATE
+.subckt ota_tg a b on off vdd vss wn=4 wp=4
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends ota_tg
+
+* MIM CAPACITOR WITH BOTTOM-PLATE LOAD
+* The kit model has no bottom plate to substrate, so 0.08 fF/um2 of area stands in as an estimated wire load.
+.subckt ota_mim top bottom vss w=5.65 l=5.65
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
+cbp bottom vss {0.08f*w*l}
+.ends ota_mim
+
+.subckt ota vdd vss sum1p sum1n sum2p sum2n outp outn cf1p cf1n cf2p cf2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b
++ vmid ib pd pd_b
+
+* BIAS
+* ib is the diode of the 10 uA reference; vbn is made from it by a 10 uA NMOS diode.
+xmpref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ reference diode, 10 uA
+xmpbn vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ 1:1 into the NMOS diode
+xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ NMOS diode, 10 uA
+
+* INPUT PAIR AND TAIL
+xm1p xp inpi tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87            $ 10 uA each, gm/Id about 15 for 24 MHz GBW on 0.8 pF
+xm1n xn inni tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
+xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ 20 uA, 2x the NMOS diode
+
+* FIRST-STAGE LOADS
+* Each side has a fixed PMOS (6 uA) and one steered by the CMFB (4 uA nominal).
+xm3p xp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38                        $ 0.6 of the reference
+xm3n xn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xm4p xp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                      $ CMFB share, 1:1 with the CMFB diode
+xm4n xn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+
+* CMFB AMPLIFIER
+* cmfb rising raises vcp's current, which lifts xp and xn and pulls both outputs down.
+xmcmfb vcp cmfb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18                  $ 4 uA at cmfb = vbn
+xmcdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                   $ CMFB diode
+
+* SECOND STAGE
+xm6p outp xp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74               $ 50 uA, gm about 0.5 mS for the second pole
+xm6n outn xn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
+xm7p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=11.58 ps=17.37              $ 50 uA, 5x the NMOS diode; 15 V/us into 2.5 pF needs 38 uA
+xm7n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=11.58 ps=17.37
+
+* MILLER COMPENSATION
+xrzp xp zp vss sky130_fd_pr__res_high_po w=1.41 l=14                                                          $ about 3.5 kOhm, zero near the second pole
+xrzn xn zn vss sky130_fd_pr__res_high_po w=1.41 l=14
+xccp zp outp vss ota_mim w=20 l=20                                                                            $ 0.8 pF
+xccn zn outn vss ota_mim w=20 l=20
+
+* SWITCHED-CAPACITOR CMFB
+* Each set of Cs is charged to vmid - vbn in one phase and placed beside Cc in the other, so cmfb sits at
+* vbn when the output common mode equals vmid.
+xccmp outp cmfb vss ota_mim
+xccmn outn cmfb vss ota_mim
+xcsap csap csab vss ota_mim
+xcsan csan csab2 vss ota_mim
+xcsbp csbp csbb vss ota_mim
+xcsbn csbn csbb2 vss ota_mim
+xswa1 csap vmid p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswa2 csan vmid p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswa3 csab vbn p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswa4 csab2 vbn p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswa5 csap outp p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswa6 csan outn p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswa7 csab cmfb p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswa8 csab2 cmfb p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb1 csbp vmid p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb2 csbn vmid p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb3 csbb vbn p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb4 csbb2 vbn p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb5 csbp outp p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswb6 csbn outn p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswb7 csbb cmfb p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswb8 csbb2 cmfb p1 p1_b vdd vss ota_tg wn=1 wp=1
+
+* SHARING SWITCHES
+xsw1p sum1p inpi p1e p1e_b vdd vss ota_tg wn=4 wp=4
+xsw1n sum1n inni p1e p1e_b vdd vss ota_tg wn=4 wp=4
+xsw2p sum2p inpi p2e p2e_b vdd vss ota_tg wn=4 wp=4
+xsw2n sum2n inni p2e p2e_b vdd vss ota_tg wn=4 wp=4
+xswf1p outp cf1p p1 p1_b vdd vss ota_tg wn=8 wp=8                 $ near 1 kOhm at mid-rail, far below the 10 kOhm that 10 ns on 1 pF allows
+xswf1n outn cf1n p1 p1_b vdd vss ota_tg wn=8 wp=8
+xswf2p outp cf2p p2 p2_b vdd vss ota_tg wn=8 wp=8
+xswf2n outn cf2n p2 p2_b vdd vss ota_tg wn=8 wp=8
+
+* POWER-DOWN CLAMPS
+xpdib ib pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvcp vcp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdxp xp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdxn xn pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdcm cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ESTIMATED WIRE LOADS
+cwxp xp vss 10f
+cwxn xn vss 10f
+cwop outp vss 20f
+cwon outn vss 20f
+.ends ota

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation with small
+ideal-loop scripts. Each finding below has its failing case, its severity, the fix taken into the
+plan and the bench or run that covers it. Where that bench does not exist yet or its row is not met,
+the row stands in ``signoff/pending`` and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Summing plates of Cin1, Cdac1, C2s and C2d opened on the late phases, so in slots 7 and 15 a
+       DAC step at the start of slot 0 or comparator kickback could reach a floating summing node
+       (67 mV lost on x2 at +0.8 of full scale, 85 dB falling to 77.5 dB in the ideal loop).
+     - serious
+     - Every switch on a summing node opens with the early phase (P1E, P2E); in slots 7 and 15 each
+       summing node holds its feedback capacitor alone.
+     - ``cells/sc_network.spice`` wiring; settle bench prints the held-state drift across the
+       open-loop slots (not met yet, the OTA does not bias); agree bench.
+   * - R2
+     - GBW 15 MHz at the 55 deg floor needs 292 ns to settle to 0.1 % as integrator 1, against
+       250 ns.
+     - serious
+     - OTA target as integrator 1: GBW at least 20 MHz, phase margin at least 65 deg into about
+       1.9 pF. The locked floor stays 55 deg.
+     - settling and pm_int1 rows (pending, no valid figure yet).
+   * - R3
+     - Trim taps of 7 to 14 ohm cannot be series segments of 64 units, and with only +-t trimmed the
+       half levels miss t/2 (74 dB at code 8, 53 dB at codes 0 and 15).
+     - serious
+     - Four interpolating res_high_po sub-strings with 16 one-hot taps each at +-t and +-t/2, their
+       loading compensated in the main units.
+     - string bench over all 16 codes (first cut in progress); model rows later.
+   * - R4
+     - The agreement needs transistor means at every corner, and 14 whole-macro runs with the logic
+       on transistors would not fit CI.
+     - serious
+     - The agree bench runs its own three whole-macro runs with the RTL in d_cosim; convert_tt runs
+       only the trim points at typical; block parameters are simulated once per corner and seed.
+     - agree and convert benches (pending until the logic and the OTA work); CI time in the README.
+   * - R5
+     - RST of 64 clocks filled the whole 6.25 us limit and the steady common mode could only be
+       judged after it.
+     - serious
+     - PD is synchronized and starts the divider, RST lasts W = 48 clocks with the phases and the
+       SC CMFB running, and the wake bench holds RST for 20 us and takes the steady values at the end.
+     - wakeup row (bench not written yet, pending).
+   * - R6
+     - IBIAS shunted to VSS in power-down kept 10 uA flowing from the bench mirror.
+     - serious
+     - A series switch opens IBIAS in power-down and the mirror gates go to the rails.
+     - ``cells/bias.spice`` series switch; pd_current and active_power rows with IBIAS from a PMOS
+       mirror on VDD (pending until the logic netlist exists).
+   * - R7
+     - C2d never reset, so it delivered only the change of the DAC level.
+     - minor
+     - C2d input plate to VMID and summing plate to VCMI in phase A.
+     - ``cells/sc_network.spice`` wiring; agree bench.
+   * - R8
+     - The drawn inner coefficient is C2d t0 / Cf2 = 0.234, not 0.25.
+     - minor
+     - None needed (85 dB); the model uses the drawn ratios.
+     - model rows (model not built yet).
+   * - R9
+     - The mean of 128 codes from reset depended on the first code counted (0.14 % to 0.48 % FSR).
+     - minor
+     - The first 128 codes after RST release, counted alike by benches and model.
+     - ``benches/post/codes.py`` and its tests count the first 128 VALID codes.
+   * - R10
+     - At slow_cold and 0.9 V the low-Vt PMOS of a transmission gate is nearly off.
+     - minor
+     - On-resistance times load at most 10 ns over the signal range at slow_cold, the NMOS carrying
+       mid-rail.
+     - Switch on-resistance sweep at slow_cold (design note N1); no CI row yet.
+   * - R11
+     - Tap settling is about 6.6 ns with the switch, not below 5 ns.
+     - minor
+     - Budget 10 ns, which still settles to 1e-5 in the phase.
+     - string bench tap_tau_ns (first cut in progress).
+   * - R12
+     - Power-down cut switches in series with the string add gain error (100 ohm is 0.4 %).
+     - minor
+     - At most 20 ohm in total at slow_cold.
+     - string bench cut_ohm (first cut in progress).
+   * - R13
+     - A 1024-code mean started with the input step reads the gain about 0.085 % low.
+     - minor
+     - The trim procedure waits 64 samples after each input change.
+     - trim procedure tests (not built yet, pending).
+   * - R14
+     - Head mismatch of res_high_po puts the level error at the 1e-4 edge.
+     - minor
+     - The level budget includes heads, and units are wide strips in parallel.
+     - string bench with mismatch samples (not run yet).
+   * - T1
+     - Trim procedure with TRIM[3] stuck low on a part whose own gain error is -0.5 %: it asks for
+       code 8, gets code 0 and reads -2.0 %, moves to code 15, gets code 7, sees the expected +1.4 %
+       move and ships the part at -0.6 % against the 0.25 % limit. A good part at -2 % passes the same
+       way at about -0.6 %.
+     - serious
+     - The procedure rejects any part whose remeasured error exceeds 0.25 %, and tests the pins by
+       measuring codes 0 and 15 and requiring the full 3.0 % span (a stuck pin shortens it by at
+       least 0.2 %).
+     - trim procedure tests with a stuck pin and with an out-of-range part (not built yet, pending).
