@@ -3,12 +3,33 @@ CONFIG := signoff/houla.toml
 .PHONY: convert test
 
 # typical burst conversion at the trim points, prints the mean codes
-convert:
+convert: logic
 	signoff sim $(CONFIG) convert --corner tt --at vin_frac=-0.8,0.8
 
-test:
+test: logic
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# RTL for d_cosim and the netlist on kit cells, both in build/logic
+.PHONY: logic
+
+PDK_ROOT ?= /opt/pdk
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC := build/logic
+
+logic: $(LOGIC)/ctrl.vvp $(LOGIC)/ctrl_gates.spice
+
+$(LOGIC)/ctrl.vvp: rtl/ctrl.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -o $@ rtl/ctrl.sv
+
+$(LOGIC)/ctrl_gates.spice: rtl/ctrl.sv logic/synth.ys logic/cell_netlist.py top/ctrl_gates_wrap.spice $(CONFIG)
+	mkdir -p $(LOGIC)
+	ln -sf $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(LOGIC)/cells_tt.lib
+	python3 logic/cell_netlist.py stubs $(CELLS)/spice/sky130_fd_sc_hd.spice $(LOGIC)/cells_tt.lib $(LOGIC)/cell_stubs.v
+	yosys -q -l $(LOGIC)/synth.log -s logic/synth.ys
+	python3 logic/cell_netlist.py finish $(LOGIC)/ctrl_raw.spice $(CELLS)/spice/sky130_fd_sc_hd.spice \
+	  $(LOGIC)/cells_tt.lib top/ctrl_gates_wrap.spice $@ --config $(CONFIG)

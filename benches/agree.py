@@ -27,6 +27,22 @@ def inline(path):
     return lines
 
 
+def label(vin_frac):
+    """Figure suffix of an input: +0.5 is p05, -0.5 is m05, 0 is p00."""
+    return f"{vin_frac:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+
+
+def read_codes(trace, vdd):
+    return codes.valid_codes(codes.read_trace(trace), vdd)
+
+
+def worst_error(results):
+    """Largest error over (input, codes) pairs, % of the full-scale range."""
+    if len(results) != len(FRACTIONS):
+        raise ValueError(f"{len(results)} runs, {len(FRACTIONS)} expected")
+    return max(codes.error_fsr_pct(found, vin_frac) for vin_frac, found in results)
+
+
 def deck(vin_frac, header, netlist, trace):
     body = inline(ROOT / "benches" / "convert.sp")[1:]
     body = [line for line in body if not line.startswith(("wrdata", ".end"))]
@@ -59,7 +75,7 @@ def main():
         runs.append((vin_frac, trace, subprocess.Popen(["ngspice", "-b", str(path)], stdout=log,
                                                        stderr=subprocess.STDOUT, cwd=run_dir)))
 
-    worst = 0.0
+    results = []
     failed = False
     for vin_frac, trace, process in runs:
         if process.wait() != 0:
@@ -67,18 +83,16 @@ def main():
             failed = True
             continue
         try:
-            found = codes.valid_codes(codes.read_trace(trace), vdd)
+            results.append((vin_frac, read_codes(trace, vdd)))
         except (OSError, codes.TraceError) as error:
             print(f"agree: {vin_frac:+.2f}: {error}", file=sys.stderr)
             failed = True
-            continue
-        error = codes.error_fsr_pct(found, vin_frac)
-        label = f"{vin_frac:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
-        print(f"mean_code_{label} = {found.mean():.5f}")
-        worst = max(worst, error)
     if failed:
         return 1
-    print(f"transistor_error_fsr_pct = {worst:.4f}")
+
+    for vin_frac, found in results:
+        print(f"mean_code_{label(vin_frac)} = {found.mean():.5f}")
+    print(f"transistor_error_fsr_pct = {worst_error(results):.4f}")
     return 0
 
 

@@ -12,7 +12,11 @@ vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 48.328125n 97.65625n)
 xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 code0 valid ready houla
 
 .save v(code2) v(code1) v(code0) v(valid) v(ready)
-.tran 1n 107.5u
+* SOLVER
+* A 20 ns step ceiling and KLU cut the CPU time of a run by about 2.3 times against a 1 ns ceiling and
+* the default solver. The switch edges still set the step, and the codes and their mean did not move.
+.options klu
+.tran 20n 107.5u
 .control
 run
 set wr_singlescale

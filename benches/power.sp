@@ -12,17 +12,27 @@ vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 48.328125n 97.65625n)
 
 xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 code0 valid ready houla
 
-.save i(vdd) i(vrefp) i(vrefn) v(ready)
+.save i(vdd) i(vrefp) i(vrefn) v(vdd) v(refp_src) v(refn_src) v(ready)
 .tran 1n 9.7u
-.meas tran i_vdd avg i(vdd) from=8.0u to=9.5625u
-.meas tran i_refp avg i(vrefp) from=8.0u to=9.5625u
-.meas tran i_refn avg i(vrefn) from=8.0u to=9.5625u
-.meas tran t_ready when v(ready)={vdd/2} rise=1
+
+* AVERAGES OVER TWO SAMPLES
+* READY must be up before the window opens, or the loop is not converting and no figure is printed.
 .control
 run
-let power = -1e6 * (vdd * i_vdd + vrefp * i_refp + vrefn * i_refn)
-let reference = -1e6 * (vrefp * i_refp + vrefn * i_refn)
-echo "power_uw = $&power"
-echo "reference_uw = $&reference"
+rusage totiter tranpoints trantime
+let ready_share = v(ready) / v(vdd)
+let supply_power = -v(vdd) * i(vdd)
+let reference_power = -v(refp_src) * i(vrefp) - v(refn_src) * i(vrefn)
+meas tran t_ready when ready_share=0.5 rise=1
+meas tran p_supply avg supply_power from=8.0e-6 to=9.5625e-6
+meas tran p_reference avg reference_power from=8.0e-6 to=9.5625e-6
+if t_ready < 8.0e-6
+  let power = 1e6 * (p_supply + p_reference)
+  let reference = 1e6 * p_reference
+  echo "power_uw = $&power"
+  echo "reference_uw = $&reference"
+else
+  echo "READY rose at $&t_ready s, after the window"
+end
 .endc
 .end

@@ -14,11 +14,13 @@ xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 co
 
 .save i(vdd) i(vrefp) i(vrefn)
 .tran 1n 6u
-.meas tran i_vdd avg i(vdd) from=5u to=6u
-.meas tran i_refp avg i(vrefp) from=5u to=6u
-.meas tran i_refn avg i(vrefn) from=5u to=6u
+
 .control
 run
+rusage totiter tranpoints trantime
+meas tran i_vdd avg i(vdd) from=5u to=6u
+meas tran i_refp avg i(vrefp) from=5u to=6u
+meas tran i_refn avg i(vrefn) from=5u to=6u
 let current = -1e6 * i_vdd + abs(1e6 * i_refp) + abs(1e6 * i_refn)
 echo "current_ua = $&current"
 .endc

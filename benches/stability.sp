@@ -1,10 +1,10 @@
 OTA loop stability in both integrator configurations and of the CM loop
 
 * LOOP FIXTURE
-* The OTA on its real integrator network with the phases held at DC. Inductors of 1 GH keep the DC operating
-* point: one pair closes each integrator at DC (cf to the opposite summing node), and one drives the CMFB node
-* from its continuous-time equivalent, since the switched-capacitor CMFB leaves that node floating at DC.
-* All of them are open circuits above a few hertz.
+* The OTA on its real integrator network with the phases held at DC. Inductors of 1 TH keep the DC operating
+* point: one pair closes each integrator at DC, and one drives the CMFB node from its continuous-time
+* equivalent, since the switched-capacitor CMFB leaves that node floating at DC. At 10 Hz 1 TH is far above
+* the impedance of the 64 fF CMFB capacitors, so the loop measures see the capacitive CMFB alone.
 .subckt loop_fixture vdd vss p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b o1p o1n n1p n1n o2p o2n n2p n2n outp outn
 
 * IBIAS from a PMOS mirror on VDD
@@ -36,12 +36,25 @@ ccompp outp vss 40f  $ estimated input load of four comparators
 ccompn outn vss 40f
 
 * DC PATHS
-lf1p n1p sum1n 1e9
-lf1n n1n sum1p 1e9
-lf2p n2p sum2n 1e9
-lf2n n2n sum2p 1e9
-bcm cmdc vss v = v(xota.vbn) + 0.5*(v(outp) + v(outn)) - v(vmid)
-lcm xota.cmfb cmdc 1e9
+* Each summing node is tied at DC to the opposite feedback plate less that plate pair's common mode plus
+* VCMI, which closes the differential loop alone and holds the input common mode at VCMI. Tying it to the
+* plate itself would make the OTA a follower whose input common mode follows its outputs, and "pair off,
+* outputs low" would solve the operating point too. 1 GOhm to VMID gives the plates of the idle
+* integrator a DC level.
+bd1p d1p vss v = v(vcmi) + v(n1n) - 0.5*(v(n1p) + v(n1n))
+bd1n d1n vss v = v(vcmi) + v(n1p) - 0.5*(v(n1p) + v(n1n))
+bd2p d2p vss v = v(vcmi) + v(n2n) - 0.5*(v(n2p) + v(n2n))
+bd2n d2n vss v = v(vcmi) + v(n2p) - 0.5*(v(n2p) + v(n2n))
+lf1p sum1p d1p 1e12
+lf1n sum1n d1n 1e12
+lf2p sum2p d2p 1e12
+lf2n sum2n d2n 1e12
+rh1p n1p vmid 1g
+rh1n n1n vmid 1g
+rh2p n2p vmid 1g
+rh2n n2n vmid 1g
+bcm cmdc vss v = v(xota.vcmr) + 0.5*(v(outp) + v(outn)) - v(vmid)
+lcm xota.cmfb cmdc 1e12
 .ends loop_fixture
 
 * PHASE LEVELS
@@ -86,7 +99,82 @@ vbcm bcm_ac 0 dc 0 ac 1
 xb_beta vdd 0 lo hi lo hi hi lo hi lo h1p h1n h1p h1n h2p h2n h2p h2n bforce bforce loop_fixture
 vbforce bforce 0 dc 0.9 ac 1
 
+* OPERATING POINT GUESS
+* Keeps .op off the dead point (input pair off, outputs at a rail).
+.nodeset v(xa_v.xota.inpi)=0.9 v(xa_v.xota.inni)=0.9 v(xa_v.xota.tail)=0.35 v(xa_v.xota.cmfb)=0.7
++ v(xa_v.xota.xp)={vdd-0.8} v(xa_v.xota.xn)={vdd-0.8} v(xa_v.xota.vcp)={vdd-0.8} v(xa_v.xota.vbn)=0.7
+.nodeset v(xa_i.xota.inpi)=0.9 v(xa_i.xota.inni)=0.9 v(xa_i.xota.tail)=0.35 v(xa_i.xota.cmfb)=0.7
++ v(xa_i.xota.xp)={vdd-0.8} v(xa_i.xota.xn)={vdd-0.8} v(xa_i.xota.vcp)={vdd-0.8} v(xa_i.xota.vbn)=0.7
+.nodeset v(xb_v.xota.inpi)=0.9 v(xb_v.xota.inni)=0.9 v(xb_v.xota.tail)=0.35 v(xb_v.xota.cmfb)=0.7
++ v(xb_v.xota.xp)={vdd-0.8} v(xb_v.xota.xn)={vdd-0.8} v(xb_v.xota.vcp)={vdd-0.8} v(xb_v.xota.vbn)=0.7
+.nodeset v(xb_i.xota.inpi)=0.9 v(xb_i.xota.inni)=0.9 v(xb_i.xota.tail)=0.35 v(xb_i.xota.cmfb)=0.7
++ v(xb_i.xota.xp)={vdd-0.8} v(xb_i.xota.xn)={vdd-0.8} v(xb_i.xota.vcp)={vdd-0.8} v(xb_i.xota.vbn)=0.7
+.nodeset v(xa_cm.xota.inpi)=0.9 v(xa_cm.xota.inni)=0.9 v(xa_cm.xota.tail)=0.35 v(xa_cm.xota.cmfb)=0.7
++ v(xa_cm.xota.xp)={vdd-0.8} v(xa_cm.xota.xn)={vdd-0.8} v(xa_cm.xota.vcp)={vdd-0.8} v(xa_cm.xota.vbn)=0.7
+.nodeset v(xa_beta.xota.inpi)=0.9 v(xa_beta.xota.inni)=0.9 v(xa_beta.xota.tail)=0.35 v(xa_beta.xota.cmfb)=0.7
++ v(xa_beta.xota.xp)={vdd-0.8} v(xa_beta.xota.xn)={vdd-0.8} v(xa_beta.xota.vcp)={vdd-0.8} v(xa_beta.xota.vbn)=0.7
+.nodeset v(xb_cm.xota.inpi)=0.9 v(xb_cm.xota.inni)=0.9 v(xb_cm.xota.tail)=0.35 v(xb_cm.xota.cmfb)=0.7
++ v(xb_cm.xota.xp)={vdd-0.8} v(xb_cm.xota.xn)={vdd-0.8} v(xb_cm.xota.vcp)={vdd-0.8} v(xb_cm.xota.vbn)=0.7
+.nodeset v(xb_beta.xota.inpi)=0.9 v(xb_beta.xota.inni)=0.9 v(xb_beta.xota.tail)=0.35 v(xb_beta.xota.cmfb)=0.7
++ v(xb_beta.xota.xp)={vdd-0.8} v(xb_beta.xota.xn)={vdd-0.8} v(xb_beta.xota.vcp)={vdd-0.8} v(xb_beta.xota.vbn)=0.7
+.nodeset v(aoutp_v)=0.9 v(aoutn_v)=0.9 v(aoutp_i)=0.9 v(aoutn_i)=0.9 v(boutp_v)=0.9 v(boutn_v)=0.9 v(boutp_i)=0.9 v(boutn_i)=0.9 v(acmp)=0.9 v(acmn)=0.9 v(bcmp)=0.9 v(bcmn)=0.9
+
 .control
+op
+
+* OPERATING POINT
+* Margin above saturation, |vds| - |vdsat|, over the devices meant to be saturated, in both integrator
+* configurations. Switches and power-down clamps are left out.
+let tail_current_ua = 1e6 * @m.xa_v.xota.xmtail.msky130_fd_pr__nfet_01v8[id]
+let sat_margin_mv = 1e4
+set dot = "."
+set vds = "[vds]"
+set vdsat = "[vdsat]"
+set nfet = ( xmnref xmncm xmtail xmcmfb xm7p xm7n )
+set nlvt = ( xm1p xm1n )
+set plvt = ( xmpref xmpbn xmpcm xm3p xm3n xm4p xm4n xmcdio xm6p xm6n )
+echo "saturated devices: $nfet $nlvt $plvt"
+set sub = xota
+set mn = msky130_fd_pr__nfet_01v8
+set mnl = msky130_fd_pr__nfet_01v8_lvt
+set mpl = msky130_fd_pr__pfet_01v8_lvt
+foreach copy xa_v xb_v
+  foreach dev $nfet
+    set name = "@m$dot$copy$dot$sub$dot$dev$dot$mn"
+    let margin = 1e3 * (abs($name$vds) - abs($name$vdsat))
+    echo "margin $copy $dev $&margin mV"
+    let sat_margin_mv = min(sat_margin_mv, margin)
+  end
+  foreach dev $nlvt
+    set name = "@m$dot$copy$dot$sub$dot$dev$dot$mnl"
+    let margin = 1e3 * (abs($name$vds) - abs($name$vdsat))
+    echo "margin $copy $dev $&margin mV"
+    let sat_margin_mv = min(sat_margin_mv, margin)
+  end
+  foreach dev $plvt
+    set name = "@m$dot$copy$dot$sub$dot$dev$dot$mpl"
+    let margin = 1e3 * (abs($name$vds) - abs($name$vdsat))
+    echo "margin $copy $dev $&margin mV"
+    let sat_margin_mv = min(sat_margin_mv, margin)
+  end
+end
+
+* SUPPLY CURRENT
+* Every branch of the OTA reaches VDD through one of the low-Vt PMOS.
+set fixture = xa_v
+set id = "[id]"
+let ota_supply_ua = 0
+foreach dev $plvt
+  set name = "@m$dot$fixture$dot$sub$dot$dev$dot$mpl"
+  let ota_supply_ua = ota_supply_ua + 1e6 * abs($name$id)
+end
+echo "ota_supply_ua = $&ota_supply_ua"
+let out_cm = 0.5 * (v(aoutp_v) + v(aoutn_v))
+let stage1_cm = 0.5 * (v(xa_v.xota.xp) + v(xa_v.xota.xn))
+echo "output common mode $&out_cm V, first stage $&stage1_cm V, tail $&v(xa_v.xota.tail) V, cmfb $&v(xa_v.xota.cmfb) V"
+echo "tail_current_ua = $&tail_current_ua"
+echo "sat_margin_mv = $&sat_margin_mv"
+
 ac dec 40 10 1g
 
 * integrator 1
@@ -121,20 +209,28 @@ let tcbph = 180 + 180/pi*cph(tcb)
 meas ac ugfcb when tcbdb=0 cross=1
 meas ac pmcb find tcbph at=ugfcb
 
-* OTA gain at 10 Hz, outputs over inputs in the closed integrator 1
+* OTA gain at 10 Hz, outputs over inputs in the closed integrator 1, and the loaded GBW from the gain at 1 MHz
 let aol = (v(aoutp_v) - v(aoutn_v)) / (v(xa_v.xota.inpi) - v(xa_v.xota.inni))
 let aoldb = db(aol)
 meas ac gain10 find aoldb at=10
+meas ac a1m_db find aoldb at=1e6
+let aol2 = (v(boutp_v) - v(boutn_v)) / (v(xb_v.xota.inpi) - v(xb_v.xota.inni))
+let aol2db = db(aol2)
+meas ac a2m_db find aol2db at=1e6
 
 let pm_cm = min(pmca, pmcb)
 let ugf1_mhz = ugf1/1e6
 let ugf2_mhz = ugf2/1e6
+let gbw1_mhz = 10^(a1m_db/20)
+let gbw2_mhz = 10^(a2m_db/20)
 echo "pm_int1_deg = $&pm1"
 echo "pm_int2_deg = $&pm2"
 echo "pm_cmfb_deg = $&pm_cm"
 echo "ugf_int1_mhz = $&ugf1_mhz"
 echo "ugf_int2_mhz = $&ugf2_mhz"
 echo "dc_gain_db = $&gain10"
+echo "gbw_int1_mhz = $&gbw1_mhz"
+echo "gbw_int2_mhz = $&gbw2_mhz"
 echo "pm_cmfb_int1_deg = $&pmca"
 echo "pm_cmfb_int2_deg = $&pmcb"
 .endc

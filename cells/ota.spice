@@ -15,43 +15,49 @@ cbp bottom vss {0.08f*w*l}
 + vmid ib pd pd_b
 
 * BIAS
-* ib is the diode of the 10 uA reference; vbn is made from it by a 10 uA NMOS diode.
-xmpref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ reference diode, 10 uA
-xmpbn vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ 1:1 into the NMOS diode
-xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ NMOS diode, 10 uA
+* Every PMOS that stacks against the input pair is low-Vt: pfet_01v8 needs 1.35 V of source-gate
+* voltage at slow_cold, which leaves the input pair no drain-source voltage under 1.62 V.
+xmpref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ reference diode, 10 uA
+xmpbn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 1:1 into the NMOS diode
+xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ NMOS diode, 10 uA at 2.5 uA/um keeps the tail's vdsat low
+
+* The SC CMFB takes its reference from a diode of its own. Its switches conduct whenever cmfb dips below
+* ground (start-up, outputs low), and on vbn that leak starved the tail and held the OTA dead.
+xmpcm vcmr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                 $ 4 uA
+xmncm vcmr vcmr vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                   $ copy of xmcmfb, so cmfb = vcmr gives the loads their nominal share
 
 * INPUT PAIR AND TAIL
-xm1p xp inpi tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87            $ 10 uA each, gm/Id about 15 for 24 MHz GBW on 0.8 pF
-xm1n xn inni tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
-xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ 20 uA, 2x the NMOS diode
+xm1p xp inpi tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74          $ weak inversion keeps the tail near 0.27 V at slow_cold
+xm1n xn inni tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16                 $ 20 uA, 2x the NMOS diode
 
 * FIRST-STAGE LOADS
-* Each side has a fixed PMOS (6 uA) and one steered by the CMFB (4 uA nominal).
-xm3p xp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38                        $ 0.6 of the reference
-xm3n xn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
-xm4p xp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                      $ CMFB share, 1:1 with the CMFB diode
-xm4n xn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* Each side has a fixed PMOS (about 6 uA) and one steered by the CMFB (4 uA nominal).
+xm3p xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02                    $ 0.55 of the reference, which leaves the CMFB share its 4 uA
+xm3n xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02
+xm4p xp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                  $ CMFB share, 1:1 with the CMFB diode
+xm4n xn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 
 * CMFB AMPLIFIER
 * cmfb rising raises vcp's current, which lifts xp and xn and pulls both outputs down.
-xmcmfb vcp cmfb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18                  $ 4 uA at cmfb = vbn
-xmcdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                   $ CMFB diode
+xmcmfb vcp cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                  $ 4 uA at cmfb = vcmr
+xmcdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78               $ CMFB diode
 
 * SECOND STAGE
-xm6p outp xp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74               $ 50 uA, gm about 0.5 mS for the second pole
-xm6n outn xn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
-xm7p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=11.58 ps=17.37              $ 50 uA, 5x the NMOS diode; 15 V/us into 2.5 pF needs 38 uA
-xm7n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=11.58 ps=17.37
+xm6p outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74              $ 50 uA, same density as the loads
+xm6n outn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xm7p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74               $ 50 uA, 5x the NMOS diode
+xm7n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
 
 * MILLER COMPENSATION
-xrzp xp zp vss sky130_fd_pr__res_high_po w=1.41 l=14                                                          $ about 3.5 kOhm, zero near the second pole
-xrzn xn zn vss sky130_fd_pr__res_high_po w=1.41 l=14
-xccp zp outp vss ota_mim w=20 l=20                                                                            $ 0.8 pF
-xccn zn outn vss ota_mim w=20 l=20
+xrzp xp zp vss sky130_fd_pr__res_high_po w=1.41 l=26                                                          $ about 6 kOhm, twice 1/gm6, zero in the left half-plane near 50 MHz
+xrzn xn zn vss sky130_fd_pr__res_high_po w=1.41 l=26
+xccp zp outp vss ota_mim w=22.4 l=22.4                                                                        $ 1.0 pF
+xccn zn outn vss ota_mim w=22.4 l=22.4
 
 * SWITCHED-CAPACITOR CMFB
-* Each set of Cs is charged to vmid - vbn in one phase and placed beside Cc in the other, so cmfb sits at
-* vbn when the output common mode equals vmid.
+* Each set of Cs is charged to vmid - vcmr in one phase and placed beside Cc in the other, so cmfb sits at
+* vcmr when the output common mode equals vmid.
 xccmp outp cmfb vss ota_mim
 xccmn outn cmfb vss ota_mim
 xcsap csap csab vss ota_mim
@@ -60,16 +66,16 @@ xcsbp csbp csbb vss ota_mim
 xcsbn csbn csbb2 vss ota_mim
 xswa1 csap vmid p1 p1_b vdd vss ota_tg wn=1 wp=1
 xswa2 csan vmid p1 p1_b vdd vss ota_tg wn=1 wp=1
-xswa3 csab vbn p1 p1_b vdd vss ota_tg wn=1 wp=1
-xswa4 csab2 vbn p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswa3 csab vcmr p1 p1_b vdd vss ota_tg wn=1 wp=1
+xswa4 csab2 vcmr p1 p1_b vdd vss ota_tg wn=1 wp=1
 xswa5 csap outp p2 p2_b vdd vss ota_tg wn=1 wp=1
 xswa6 csan outn p2 p2_b vdd vss ota_tg wn=1 wp=1
 xswa7 csab cmfb p2 p2_b vdd vss ota_tg wn=1 wp=1
 xswa8 csab2 cmfb p2 p2_b vdd vss ota_tg wn=1 wp=1
 xswb1 csbp vmid p2 p2_b vdd vss ota_tg wn=1 wp=1
 xswb2 csbn vmid p2 p2_b vdd vss ota_tg wn=1 wp=1
-xswb3 csbb vbn p2 p2_b vdd vss ota_tg wn=1 wp=1
-xswb4 csbb2 vbn p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb3 csbb vcmr p2 p2_b vdd vss ota_tg wn=1 wp=1
+xswb4 csbb2 vcmr p2 p2_b vdd vss ota_tg wn=1 wp=1
 xswb5 csbp outp p1 p1_b vdd vss ota_tg wn=1 wp=1
 xswb6 csbn outn p1 p1_b vdd vss ota_tg wn=1 wp=1
 xswb7 csbb cmfb p1 p1_b vdd vss ota_tg wn=1 wp=1
@@ -91,6 +97,7 @@ xpdvcp vcp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdxp xp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdxn xn pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvcmr vcmr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdcm cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ESTIMATED WIRE LOADS

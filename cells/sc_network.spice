@@ -118,11 +118,18 @@ xsw_c2d_s2n c2dsn sum2n p2e p2e_b vdd vss tg wn=2 wp=2
 xsw_c2d_cmp c2dsp vcmi p1e p1e_b vdd vss tg wn=2 wp=2
 xsw_c2d_cmn c2dsn vcmi p1e p1e_b vdd vss tg wn=2 wp=2
 
-* reset shorts both feedback capacitors
-xsw_rst1p sum1p cf1n rst rst_b vdd vss tg wn=2 wp=2
-xsw_rst1n sum1n cf1p rst rst_b vdd vss tg wn=2 wp=2
-xsw_rst2p sum2p cf2n rst rst_b vdd vss tg wn=1 wp=1
-xsw_rst2n sum2n cf2p rst rst_b vdd vss tg wn=1 wp=1
+* reset
+* Summing plates go to VCMI and the output plates of each integrator are shorted together, so x1 and x2
+* start at exactly zero and the input pair sees VCMI whatever the outputs do. A short across Cf would make
+* the OTA a follower whose input common mode follows its outputs. Output plates are not tied to VMID,
+* because VMID and VCMI share the string's centre node (about 6 kOhm): an OTA sinking its second-stage
+* current into VMID pulled VCMI below the input pair's threshold and held itself off.
+xsw_rst1sp sum1p vcmi rst rst_b vdd vss tg wn=2 wp=2
+xsw_rst1sn sum1n vcmi rst rst_b vdd vss tg wn=2 wp=2
+xsw_rst1o cf1p cf1n rst rst_b vdd vss tg wn=4 wp=4
+xsw_rst2sp sum2p vcmi rst rst_b vdd vss tg wn=1 wp=1
+xsw_rst2sn sum2n vcmi rst rst_b vdd vss tg wn=1 wp=1
+xsw_rst2o cf2p cf2n rst rst_b vdd vss tg wn=2 wp=2
 
 * estimated wire loads
 cw_sum1p sum1p vss 20f

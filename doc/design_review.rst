@@ -99,7 +99,7 @@ the row stands in ``signoff/pending`` and the table says so.
      - minor
      - The level budget includes heads, and units are wide strips in parallel.
      - string bench with mismatch samples (not run yet).
-   * - T1
+   * - R15
      - Trim procedure with TRIM[3] stuck low on a part whose own gain error is -0.5 %: it asks for
        code 8, gets code 0 and reads -2.0 %, moves to code 15, gets code 7, sees the expected +1.4 %
        move and ships the part at -0.6 % against the 0.25 % limit. A good part at -2 % passes the same
@@ -109,3 +109,83 @@ the row stands in ``signoff/pending`` and the table says so.
        measuring codes 0 and 15 and requiring the full 3.0 % span (a stuck pin shortens it by at
        least 0.2 %).
      - trim procedure tests with a stuck pin and with an out-of-range part (not built yet, pending).
+   * - L1
+     - The first-stage loads and second-stage drivers were pfet_01v8, which need 1.35 V of source-gate
+       voltage at slow_cold, so the first stage could not fit under 1.62 V and the input pair had
+       about 20 mV of drain-source voltage.
+     - serious
+     - Every PMOS that stacks against the input pair is pfet_01v8_lvt. The input pair stays NMOS
+       low-Vt, because a PMOS pair at the 0.9 V input common mode does not fit under 1.62 V.
+     - Stability bench ``sat_margin_mv`` over its printed list of saturated devices, held at 50 mV or
+       more at every corner by the project row ``ota_sat_margin``.
+   * - L2
+     - The integrator reset shorted Cf1 and Cf2 with the OTA on them, so the OTA was a follower whose
+       input common mode equalled its output common mode, and "outputs at 0 V, pair off" was a stable
+       state in the operating point and in the transient.
+     - serious
+     - In reset the summing plates of Cf1 and Cf2 go to VCMI and their output plates to VMID, so the
+       input pair sees VCMI whatever the outputs do. The stability bench gives ``.nodeset`` values.
+     - Stability bench ``tail_current_ua`` held by the project row ``ota_tail_current`` at every
+       corner. Wake bench starting from power-down in the transient, every corner.
+   * - L3
+     - A whole-macro run costs about 10.7 ms a time point at tt, so a 107 us convert run would take
+       20 to 40 minutes on one thread and 14 of them would not fit CI.
+     - serious
+     - The convert deck is made cheaper without touching the circuit (maximum step, saved nodes,
+       solver options), checked by the 128-code mean staying within 0.1 % of full scale between the
+       two settings. The CPU time and point count of a run are recorded in the README.
+     - README, run time section. Bench ``minutes`` set from the measured run.
+   * - L4
+     - The string's tap time constant, its cut resistance and the comparator kickback were polished
+       while no integrator worked, and the kickback fixture was not the comparator's real source.
+     - moderate
+     - The three rows stay pending with their figures until the loop converts. The settle bench's
+       held-state drift across slot 15 shows kickback with the real source.
+     - ``signoff/pending`` rows string_tap_tau, string_cut and comparator_kickback.
+   * - L5
+     - A ``.meas`` result is not a vector in the ``.control`` block of a batch run, so the settle row
+       read "no value" although the transient ran.
+     - serious
+     - The settle bench measures with ``meas`` inside ``.control`` and prints the two step sizes
+       (-500 mV on x1, -250 mV on x2 from reset).
+     - Project rows ``settle_step_int1`` and ``settle_step_int2`` hold the steps within 2 %.
+   * - L6
+     - The README's results table left out the corner of the worst string figure.
+     - minor
+     - Each figure in the table is the worst over every corner of its run, with the corner named.
+     - README results table.
+   * - P1
+     - Once the OTA rows simulate the extracted netlist, a Miller capacitor shrunk in the schematic
+       alone no longer reaches them, and a layout patch without a rebuild leaves the old GDS.
+     - serious
+     - After drawing, the Miller fault patches the layout script and the schematic together, and
+       every layout fault remakes the GDS in its ``build``.
+     - Not drawn yet. Today the Miller fault patches ``cells/ota.spice`` and is caught by the
+       stability rows.
+   * - P2
+     - A saturation margin taken over every OTA device cannot pass, because switches and clamps sit
+       at zero drain-source voltage or off.
+     - serious
+     - The margin is taken over a named list of the devices meant to be saturated, and the bench
+       prints the list.
+     - Stability bench ``sat_margin_mv``.
+   * - P3
+     - A logic bench around a copy of the control proves nothing about the loop: with the DAC select
+       reversed in the RTL and its reference, every check passes.
+     - serious
+     - The logic bench wraps the RTL in a real-valued model of the analog core and checks the
+       128-code means, and a reversed DAC select must fail it.
+     - Logic bench (not built yet, pending).
+   * - P4
+     - A crossing kept as a corner of the main configuration would run every locked row there, the
+       whole-macro runs among them.
+     - serious
+     - Crossing cases live in a configuration of their own with block benches only.
+     - ``make crossings`` (not built yet).
+   * - P5
+     - The agree bench picked the worst of three inputs untested, and an SNDR routine 3 dB off would
+       pass a comparison of two bitstreams through it.
+     - serious
+     - Known-answer tests with unequal values in every order, and a missing, a crashed and a garbled
+       run that must fail.
+     - ``tests/test_agree.py``. The SNDR routine's tests come with the model (not built yet).

@@ -107,7 +107,7 @@ module ctrl (
         end else begin
             p1_pos    <= in_window(even_slot, 4'd0, 4'd7);
             p2_pos    <= in_window(even_slot, 4'd8, 4'd15);
-            latch_pos <= in_window(even_slot, 4'd14, 4'd15) && !(rst && !reset_release);
+            latch_pos <= in_window(even_slot, 4'd14, 4'd15) && !rst;
         end
 
     assign p1e   = p1e_neg;
@@ -117,7 +117,8 @@ module ctrl (
     assign latch = latch_neg & latch_pos;
 
     // ENCODER
-    // The comparators latched in slot 15, so cmp has been stable for half a clock at the end of the sample.
+    // The comparators decide early in slot 15 and hold their result in SR latches, so cmp is taken on the edge
+    // that ends the sample, where LATCH falls.
     logic [2:0] ones;
 
     assign ones = 3'(cmp[0]) + 3'(cmp[1]) + 3'(cmp[2]) + 3'(cmp[3]);

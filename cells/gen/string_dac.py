@@ -184,10 +184,10 @@ def emit():
                 add(f"xq{out}_{level} {out} {sel} {level} vss sky130_fd_pr__nfet_01v8 w={nmos} l=0.15"
                     f" ad={0.29 * nmos:.2f} as={0.29 * nmos:.2f} pd={2 * (nmos + 0.29):.2f} ps={2 * (nmos + 0.29):.2f}"
                     " $ sized for tap tau under 10 ns")
-        add(f"xq{out}_mn {out} sel2 vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15"
-            " ad=1.16 as=1.16 pd=8.58 ps=8.58 $ code 2 moves no charge, small")
-        add(f"xq{out}_mp {out} sel2_b vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15"
-            " ad=2.32 as=2.32 pd=16.58 ps=16.58 $ code 2 moves no charge, small")
+        add(f"xq{out}_mn {out} sel2 vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15"
+            " ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, a standard device is nearly off at 0.9 V and slow_cold")
+        add(f"xq{out}_mp {out} sel2_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35"
+            " ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-Vt, shortest length of the kit's low-Vt PMOS")
     add("")
 
     add("* THRESHOLDS AND MID TAPS")

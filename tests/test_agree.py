@@ -1,0 +1,110 @@
+import itertools
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import agree  # noqa: E402
+
+from traces import VDD, write_trace  # noqa: E402
+
+# Stand-in simulator: reads the deck's input and trace path and writes codes whose mean level
+# is the input plus an offset taken from AGREE_OFFSETS, or a broken trace when asked.
+FAKE_NGSPICE = r'''#!{python}
+import os, re, sys
+sys.path.insert(0, {tests!r})
+from traces import write_trace
+deck = open(sys.argv[-1]).read()
+vin = float(re.search(r"^\.param vin_frac=(\S+)", deck, re.M).group(1))
+trace = re.search(r"^wrdata (\S+)", deck, re.M).group(1)
+mode = os.environ.get("AGREE_MODE", "good")
+if mode == "crash" and vin > 0:
+    sys.exit(1)
+if mode == "missing" and vin < 0:
+    sys.exit(0)
+if mode == "garbled" and vin == 0:
+    open(trace, "w").write("time v(code2) v(code1) v(code0) v(valid) v(ready)\n0 0 0 x 0 0\n")
+    sys.exit(0)
+offset = dict(zip((0.0, 0.5, -0.5), map(float, os.environ["AGREE_OFFSETS"].split(","))))[vin]
+# 2 + 2 * level: a pattern of two codes whose mean level is vin + offset
+target = 2 + 2 * (vin + offset)
+low = int(target // 1)
+share = round((target - low) * 128)
+write_trace(trace, [low + 1] * share + [low] * (128 - share) + [2] * 4)
+'''
+
+
+def codes_for(level):
+    """128 codes of mean level `level`, a multiple of 1/128."""
+    target = 2 + 2 * level
+    low = int(target // 1)
+    share = round((target - low) * 128)
+    return np.array([low + 1] * share + [low] * (128 - share))
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.01, 0.03, 0.06])))
+def test_worst_of_three_in_every_order(order):
+    # level offsets of 1, 3 and 6 % of full scale read as 0.5, 1.5 and 3.0 % of the 2.0 range
+    results = []
+    for vin_frac, offset in zip(agree.FRACTIONS, order):
+        found = codes_for(vin_frac + offset)
+        assert found.mean() == pytest.approx(2 + 2 * (vin_frac + offset), abs=1 / 128)
+        results.append((vin_frac, found))
+    assert agree.worst_error(results) == pytest.approx(max(order) * 50, abs=0.4)
+
+
+def test_negative_error_counts_as_magnitude():
+    results = [(0.0, codes_for(0.0)), (0.5, codes_for(0.5 - 0.0625)), (-0.5, codes_for(-0.5 + 0.015625))]
+    assert agree.worst_error(results) == pytest.approx(3.125)
+
+
+def test_missing_run_fails():
+    with pytest.raises(ValueError):
+        agree.worst_error([(0.0, codes_for(0.0)), (0.5, codes_for(0.5))])
+
+
+def test_labels():
+    assert [agree.label(v) for v in agree.FRACTIONS] == ["p00", "p05", "m05"]
+
+
+def run_agree(tmp_path, mode, offsets="0,0,0"):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, tests=str(ROOT / "tests")))
+    fake.chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text("* netlist\n")
+    env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "netlist.spice"),
+               SIGNOFF_VDD=str(VDD), AGREE_MODE=mode, AGREE_OFFSETS=offsets)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "agree.py")], env=env, cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_worst(tmp_path):
+    result = run_agree(tmp_path, "good", "0.0078125,-0.03125,0.015625")
+    assert result.returncode == 0, result.stderr
+    assert "transistor_error_fsr_pct = 1.5625" in result.stdout
+    assert "mean_code_p05 = 2.93750" in result.stdout
+
+
+@pytest.mark.parametrize("mode", ["crash", "missing", "garbled"])
+def test_command_fails_on_a_bad_run(tmp_path, mode):
+    result = run_agree(tmp_path, mode)
+    assert result.returncode != 0
+    assert "transistor_error_fsr_pct" not in result.stdout
+
+
+def test_command_fails_without_environment(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "agree.py")], env=env, cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "transistor_error_fsr_pct" not in result.stdout

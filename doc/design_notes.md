@@ -44,3 +44,21 @@ schematic simulations at the corner named.
 - Seen: 21.8 ohm in total at slow_cold against 20 ohm.
 - Cause: the bottom NMOS has only 1.2 V of gate drive at 1.62 V.
 - Fix: not applied. About 15 % more width in both cut switches is the next step.
+
+## N7. Bias cut starved IBIAS at slow_cold
+- Seen in the wake bench at slow_cold: the bias current sat near 6.6 uA instead of 10 uA.
+- Cause: the standard NMOS series cut had only VDD less the diode voltage on its gate, with body
+  effect on top, so the IBIAS pin rose to about 1.47 V and the PMOS source mirror on VDD left
+  saturation.
+- Fix: a low-Vt cut (W = 2, L = 0.5) and a wider, longer mirror (W = 16, L = 4) that lowers the
+  diode voltage to 0.72 V. The cut now drops 45 mV at slow_cold and leaks 0.08 nA in power-down at
+  fast_hot (wake bench and a DC check, schematic).
+
+## N8. Output plates tied to VMID in reset dragged the string
+- Seen in the wake bench at tt: with the phases running in reset, VMID and VCMI fell to about 0.22 V
+  and the OTA stayed dead.
+- Cause: in its phase the OTA output reaches the Cf output plate through its sharing switch, so a
+  reset switch from that plate to VMID let the second stage drive the string's VMID tap.
+- Fix: in reset the output plates of Cf1 and Cf2 are shorted to each other instead of tied to VMID,
+  and the summing plates go to VCMI. The charge on Cf is cleared and the input pair still sees VCMI
+  whatever the outputs do.
