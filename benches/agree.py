@@ -45,7 +45,7 @@ def worst_error(results):
 
 def deck(vin_frac, header, netlist, trace):
     body = inline(ROOT / "benches" / "convert.sp")[1:]
-    body = [line for line in body if not line.startswith(("wrdata", ".end"))]
+    body = [line for line in body if not (line.startswith("wrdata") or line.strip().lower() in (".end", ".endc"))]
     control = body.index(".control")
     return "\n".join(
         [f"HOULA conversion from reset at {vin_frac:+.2f} of full scale",

@@ -13,8 +13,9 @@ xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 co
 
 .save v(code2) v(code1) v(code0) v(valid) v(ready)
 * SOLVER
-* A 20 ns step ceiling and KLU cut the CPU time of a run by about 2.3 times against a 1 ns ceiling and
-* the default solver. The switch edges still set the step, and the codes and their mean did not move.
+* A 20 ns step ceiling and KLU cut the CPU time by about 2.4 times against a 1 ns ceiling and the
+* default solver. The switch edges still set the step, and the 128-code mean at +0.8 of full scale was
+* the same as with a 5 ns ceiling.
 .options klu
 .tran 20n 107.5u
 .control

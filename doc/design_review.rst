@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand calculation with small
-ideal-loop scripts. Each finding below has its failing case, its severity, the fix taken into the
+ideal-loop scripts, and again after the first circuits (L1 to L6) and before the corner, layout,
+model and logic work (P1 to P5). Each finding below has its failing case, its severity, the fix taken into the
 plan and the bench or run that covers it. Where that bench does not exist yet or its row is not met,
 the row stands in ``signoff/pending`` and the table says so.
 
@@ -22,42 +23,44 @@ the row stands in ``signoff/pending`` and the table says so.
      - serious
      - Every switch on a summing node opens with the early phase (P1E, P2E); in slots 7 and 15 each
        summing node holds its feedback capacitor alone.
-     - ``cells/sc_network.spice`` wiring; settle bench prints the held-state drift across the
-       open-loop slots (not met yet, the OTA does not bias); agree bench.
+     - ``cells/sc_network.spice`` wiring. The settle bench prints the held-state drift across the
+       open-loop slots, and the agree and convert benches run the loop at every corner.
    * - R2
      - GBW 15 MHz at the 55 deg floor needs 292 ns to settle to 0.1 % as integrator 1, against
        250 ns.
      - serious
      - OTA target as integrator 1: GBW at least 20 MHz, phase margin at least 65 deg into about
        1.9 pF. The locked floor stays 55 deg.
-     - settling and pm_int1 rows (pending, no valid figure yet).
+     - settling and pm_int1 rows at every corner, and the project row ``ota_tail_current``.
    * - R3
      - Trim taps of 7 to 14 ohm cannot be series segments of 64 units, and with only +-t trimmed the
        half levels miss t/2 (74 dB at code 8, 53 dB at codes 0 and 15).
      - serious
      - Four interpolating res_high_po sub-strings with 16 one-hot taps each at +-t and +-t/2, their
        loading compensated in the main units.
-     - string bench over all 16 codes (first cut in progress); model rows later.
+     - String bench over all 16 codes (string_levels and string_half_levels rows). Model rows come
+       with the model.
    * - R4
      - The agreement needs transistor means at every corner, and 14 whole-macro runs with the logic
        on transistors would not fit CI.
      - serious
      - The agree bench runs its own three whole-macro runs with the RTL in d_cosim; convert_tt runs
        only the trim points at typical; block parameters are simulated once per corner and seed.
-     - agree and convert benches (pending until the logic and the OTA work); CI time in the README.
+     - agree and convert benches with the control in d_cosim. The CPU time of a run and of CI are in
+       the README.
    * - R5
      - RST of 64 clocks filled the whole 6.25 us limit and the steady common mode could only be
        judged after it.
      - serious
      - PD is synchronized and starts the divider, RST lasts W = 48 clocks with the phases and the
        SC CMFB running, and the wake bench holds RST for 20 us and takes the steady values at the end.
-     - wakeup row (bench not written yet, pending).
+     - wakeup row at every corner, and convert_tt from PD release.
    * - R6
      - IBIAS shunted to VSS in power-down kept 10 uA flowing from the bench mirror.
      - serious
      - A series switch opens IBIAS in power-down and the mirror gates go to the rails.
-     - ``cells/bias.spice`` series switch; pd_current and active_power rows with IBIAS from a PMOS
-       mirror on VDD (pending until the logic netlist exists).
+     - ``cells/bias.spice`` series switch. The pd_current and active_power rows take IBIAS from a PMOS
+       mirror on VDD, with the control on kit-cell transistors.
    * - R7
      - C2d never reset, so it delivered only the change of the DAC level.
      - minor
@@ -83,12 +86,12 @@ the row stands in ``signoff/pending`` and the table says so.
      - Tap settling is about 6.6 ns with the switch, not below 5 ns.
      - minor
      - Budget 10 ns, which still settles to 1e-5 in the phase.
-     - string bench tap_tau_ns (first cut in progress).
+     - String bench ``tap_tau_ns`` (project row string_tap_tau, pending at the slow corners).
    * - R12
      - Power-down cut switches in series with the string add gain error (100 ohm is 0.4 %).
      - minor
      - At most 20 ohm in total at slow_cold.
-     - string bench cut_ohm (first cut in progress).
+     - String bench ``cut_ohm`` (project row string_cut).
    * - R13
      - A 1024-code mean started with the input step reads the gain about 0.085 % low.
      - minor
@@ -123,8 +126,10 @@ the row stands in ``signoff/pending`` and the table says so.
        input common mode equalled its output common mode, and "outputs at 0 V, pair off" was a stable
        state in the operating point and in the transient.
      - serious
-     - In reset the summing plates of Cf1 and Cf2 go to VCMI and their output plates to VMID, so the
-       input pair sees VCMI whatever the outputs do. The stability bench gives ``.nodeset`` values.
+     - In reset the summing plates of Cf1 and Cf2 go to VCMI, so the input pair sees VCMI whatever the
+       outputs do. The output plates of each integrator are shorted to each other rather than tied to
+       VMID, because the OTA drives them through its sharing switch and dragged the VMID tap down
+       (design note N8). The stability bench gives ``.nodeset`` values.
      - Stability bench ``tail_current_ua`` held by the project row ``ota_tail_current`` at every
        corner. Wake bench starting from power-down in the transient, every corner.
    * - L3

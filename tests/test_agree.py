@@ -108,3 +108,15 @@ def test_command_fails_without_environment(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "transistor_error_fsr_pct" not in result.stdout
+
+
+def test_deck_keeps_every_subcircuit():
+    text = agree.deck(0.5, "/h.spice", "/n.spice", "/t/codes.txt")
+    lines = [line.strip().lower() for line in text.splitlines()]
+    opened = sum(line.startswith(".subckt") for line in lines)
+    assert opened > 0
+    assert opened == sum(line.startswith(".ends") for line in lines)
+    assert lines.count(".control") == 1 and lines.count(".endc") == 1 and lines.count(".end") == 1
+    assert lines.index(".endc") < lines.index(".end") == len(lines) - 1
+    assert ".param vin_frac=0.5" in lines
+    assert any(line.startswith("wrdata /t/codes.txt") for line in lines)

@@ -19,7 +19,7 @@ STRIP_LENGTH = 20.0
 
 # SUB-STRINGS
 SUB_OHM = 4000.0
-SUB_WIDTH = 30.0
+SUB_WIDTH = 14.0  # narrow to keep poly capacitance off the level taps
 SUB_STRIP_OHM = 60.0
 T0 = 15.0 / 16.0
 CODES = 16
@@ -80,6 +80,20 @@ def sub_string_pieces(position, low_node):
     return pieces, order
 
 
+def switch(name, drain, gate, source, channel, width, low_vt, reason):
+    device = "sky130_fd_pr__pfet_01v8" if channel == "p" else "sky130_fd_pr__nfet_01v8"
+    body = "vdd" if channel == "p" else "vss"
+    length = 0.15
+    if low_vt:
+        device += "_lvt"
+        if channel == "p":
+            length = 0.35
+    area = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    return (f"{name} {drain} {gate} {source} {body} {device} w={width} l={length}"
+            f" ad={area:.2f} as={area:.2f} pd={perimeter:.2f} ps={perimeter:.2f} $ {reason}")
+
+
 def main_node(index):
     if index == 0:
         return "bot"
@@ -110,11 +124,13 @@ def emit():
     add("")
 
     add("* POWER-DOWN CUT")
-    add("* About 10 ohm each at slow_cold, so the pair stays under 0.1% of the string.")
-    add("xcut_top refp pd top vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=48"
-        " ad=139.2 as=139.2 pd=1015.8 ps=1015.8 $ Vsg 1.4 V, wide for 10 ohm")
-    add("xcut_bot bot pd_b refn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16"
-        " ad=46.4 as=46.4 pd=338.6 ps=338.6 $ Vgs 1.2 V, wide for 10 ohm")
+    add("* About 17 ohm for the pair at slow_cold, under 0.1% of the string. In power-down each gate")
+    add("* is at least 0.4 V past its reference-side terminal, so standard devices are kept and the")
+    add("* string leaks under 1 nA at fast_hot.")
+    add("xcut_top refp pd top vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=48"
+        " ad=174 as=174 pd=1255.7 ps=1255.7 $ Vsg 1.4 V, wide for 10.6 ohm")
+    add("xcut_bot bot pd_b refn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=16"
+        " ad=58 as=58 pd=418.6 ps=418.6 $ Vgs 1.2 V, wide for 6.8 ohm")
     add("")
 
     add(f"* MAIN STRING")
@@ -132,6 +148,10 @@ def emit():
     add("* TRIM SUB-STRINGS")
     add(f"* Each spans two main units with {SUB_OHM:.0f} ohm. Pieces are series strips of w={SUB_WIDTH}")
     add(f"* near {SUB_STRIP_OHM:.0f} ohm, lengths set so that tap k sits exactly at t0/(1+g_k).")
+    add("* The strips are narrow because their poly-to-substrate capacitance (about 0.33 pF a")
+    add("* sub-string, against 1.3 pF at w=30) sits on the level taps and sets much of the tap time")
+    add("* constant. The heads then take about 40% of each strip, which costs some level tracking over")
+    add("* corners, because the spanned main units carry only 5% of head.")
     report = {}
     for name, (position, low) in SUB_STRINGS.items():
         pieces, order = sub_string_pieces(position, low)
@@ -150,21 +170,19 @@ def emit():
 
     add("* TRIM TAP SWITCHES")
     add("* Taps above mid-rail pass through PMOS and those below through NMOS, because each")
-    add("* device alone keeps over 0.5 V of drive there at slow_cold 1.62 V.")
+    add("* device alone keeps over 0.5 V of drive there at slow_cold 1.62 V. The half taps use")
+    add("* low-Vt devices: at 1.13 V and slow_cold a standard PMOS has 3.5 times the resistance")
+    add("* of a low-Vt one of the same width, even at the low-Vt device's longer length.")
     for name in SUB_STRINGS:
         half = name.startswith("h")
         pmos, nmos = (12, 6) if half else (4, 2)
-        reason = "half taps see 5 kOhm of string, so wide" if half else "full taps see under 1 kOhm"
+        reason = "half taps see 6 kOhm of string, low-Vt" if half else "full taps see under 1 kOhm"
         for code in range(CODES):
             tap = f"{name}_k{code}"
             if name.endswith("p"):
-                add(f"xw{name}{code} {name} trim{code}_b {tap} vdd sky130_fd_pr__pfet_01v8 w={pmos} l=0.15"
-                    f" ad={0.29 * pmos:.2f} as={0.29 * pmos:.2f} pd={2 * (pmos + 0.29):.2f} ps={2 * (pmos + 0.29):.2f}"
-                    f" $ {reason}")
+                add(switch(f"xw{name}{code}", name, f"trim{code}_b", tap, "p", pmos, half, reason))
             else:
-                add(f"xw{name}{code} {name} trim{code} {tap} vss sky130_fd_pr__nfet_01v8 w={nmos} l=0.15"
-                    f" ad={0.29 * nmos:.2f} as={0.29 * nmos:.2f} pd={2 * (nmos + 0.29):.2f} ps={2 * (nmos + 0.29):.2f}"
-                    f" $ {reason}")
+                add(switch(f"xw{name}{code}", name, f"trim{code}", tap, "n", nmos, half, reason))
     add("")
 
     add("* LEVEL SELECT")
@@ -176,14 +194,11 @@ def emit():
         for level, sel in pairs:
             half = level.startswith("h")
             pmos, nmos = (24, 12) if half else (16, 8)
+            reason = "low-Vt, sized for tap tau" if half else "sized for tap tau"
             if level.endswith("p"):
-                add(f"xq{out}_{level} {out} {sel}_b {level} vdd sky130_fd_pr__pfet_01v8 w={pmos} l=0.15"
-                    f" ad={0.29 * pmos:.2f} as={0.29 * pmos:.2f} pd={2 * (pmos + 0.29):.2f} ps={2 * (pmos + 0.29):.2f}"
-                    " $ sized for tap tau under 10 ns")
+                add(switch(f"xq{out}_{level}", out, f"{sel}_b", level, "p", pmos, half, reason))
             else:
-                add(f"xq{out}_{level} {out} {sel} {level} vss sky130_fd_pr__nfet_01v8 w={nmos} l=0.15"
-                    f" ad={0.29 * nmos:.2f} as={0.29 * nmos:.2f} pd={2 * (nmos + 0.29):.2f} ps={2 * (nmos + 0.29):.2f}"
-                    " $ sized for tap tau under 10 ns")
+                add(switch(f"xq{out}_{level}", out, sel, level, "n", nmos, half, reason))
         add(f"xq{out}_mn {out} sel2 vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15"
             " ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt, a standard device is nearly off at 0.9 V and slow_cold")
         add(f"xq{out}_mp {out} sel2_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35"

@@ -13,7 +13,8 @@ make test         # pytest, then signoff run on every configuration in signoff/
 
 `signoff` is a tool this project needs: it is installed on the build machine and judges every row.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the
-pending list (`signoff/pending`), which CI prints.
+pending list (`signoff/pending`), which CI prints. Both commands first build the control's Icarus
+image and its netlist on kit cells (`make logic`), and need ngspice, Icarus Verilog and Yosys.
 
 ## Block diagram
 
@@ -36,27 +37,68 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 | Bias mirror with power-down | cells/bias.spice |
 | Macro with kit-cell switch drivers | top/houla.spice |
 | Conversion control | rtl/ctrl.sv |
+| Control in the long runs (Icarus through d_cosim) | top/ctrl_cosim.spice |
+| Control on kit-cell transistors (Yosys, built by `make logic`) | logic/synth.ys, logic/cell_netlist.py |
 
 ## Results
 
-Every figure is a schematic simulation of one run of the bench named, without mismatch.
+Every figure is a schematic simulation without mismatch, the worst over every corner that its row
+names, with that corner. The short benches and the power benches come from `signoff sim` runs of
+each bench at each corner on this revision's circuits. The convert rows come from the convert bench
+at tt (`make convert`) and the agree bench at each corner, run the same way. No figure comes from the
+model or from an extracted layout yet.
 
-| Row | Figure | Limit | Run |
+| Row | Worst figure | Limit | Margin |
 |---|---|---|---|
-| string_levels | 0.34 ppm (tt), 3.84 ppm (slow_cold), 1.40 ppm (fast_hot) | 100 ppm | string bench |
-| string_half_levels | 0.24 ppm (tt), 3.87 ppm (slow_cold), 1.68 ppm (fast_hot) | 100 ppm | string bench |
-| string_tap_tau | 11.6 ns (tt), 17.7 ns (slow_cold), 8.7 ns (fast_hot), unmet | 10 ns | string bench |
-| string_cut | 21.8 ohm (slow_cold), unmet | 20 ohm | string bench |
-| comparator_decide | 0.52 ns (tt), 0.76 ns (slow_cold), 0.41 ns (fast_hot) | 20 ns | comparator bench |
-| comparator_kickback | 16.4 mV (tt), 13.7 mV (slow_cold), 18.9 mV (fast_hot), unmet | 5 mV | comparator bench |
+| convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.039 % FSR (tt, both inputs) | 1 % FSR | 0.96 % FSR |
+| convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (tt) | 1 % FSR | 0.80 % FSR |
+| settling, 250 ns after a full-scale step | 0.0071 % (slow_cold) | 0.1 % | 14 times |
+| pm_int1 | 74.4 deg (fast_hot) | 55 deg | 19.4 deg |
+| pm_int2 | 86.7 deg (fast_hot) | 55 deg | 31.7 deg |
+| pm_cmfb | 77.5 deg (fast_hot) | 45 deg | 32.5 deg |
+| wakeup | 2.88 us (slow_cold) | 6.25 us | 3.37 us |
+| active_power | 346.6 uW (tt), of which 39.0 uW from the reference | 600 uW | 253 uW |
+| pd_current | 0.88 uA (fast_hot) | 2 uA | 1.12 uA |
+| ota_sat_margin (project) | 167 mV (slow_cold) | at least 50 mV | 117 mV |
+| ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | 15 to 25 uA | 3.6 uA |
+| settle_step_int1 and settle_step_int2 (project) | -499.6 mV and -249.6 mV (slow_cold) | -500 and -250 mV within 2 % | 1.9 % |
+| string_levels (project) | 28.1 ppm (slow_hot) | 100 ppm | 72 ppm |
+| string_half_levels (project) | 28.4 ppm (slow_hot) | 100 ppm | 72 ppm |
+| string_tap_tau (project) | 12.5 ns (slow_hot), unmet | 10 ns | -2.5 ns |
+| string_cut (project) | 17.4 ohm (slow_cold) | 20 ohm | 2.6 ohm |
+| comparator_decide (project) | 0.77 ns (slow_cold) | 20 ns | 19.2 ns |
+| comparator_kickback (project) | 19.0 mV (fast_hot), unmet | 5 mV | -14 mV |
 
-The OTA does not reach its operating point yet, so no row of the integrators, the loop or the whole
-macro has a figure. The control RTL compiles but has not been simulated, and its synthesised netlist
-and d_cosim wrapper are not built. The pending list names every row, block and planted fault that is
-open. No whole-macro run has been made, so the CPU time of a 128-code run and the CI time of a full
-conversion are not measured yet.
+Other figures of the same runs: the OTA draws 146 to 163 uA, its DC gain is at least 64.9 dB
+(fast_hot) and its loaded gain-bandwidth as integrator 1 is at least 22.4 MHz (slow_hot), from the
+stability bench. The held states move by at most 0.95 mV (x1) and 5.4 mV (x2, fast_hot) across their
+open-loop slots in the settle bench, the larger from comparator kickback. Wake-up is set by the
+output common mode at every corner, the bias current being within 1 % after 0.41 us.
+
+The model rows (sndr, gain_error_trimmed, agreement), the logic rows and the flow rows have no figure
+yet, and stand with string_tap_tau and comparator_kickback in `signoff/pending`.
+
+## Run time
+
+A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus through d_cosim.
+
+| Setting | Time points | Time |
+|---|---|---|
+| 1 ns step ceiling, default solver (first convert run, tt, +0.8) | not finished | stopped by the bench's 30 min limit after 29.8 min of CPU |
+| 20 ns step ceiling and KLU (convert bench, tt, +-0.8) | 74,671 | 14.3 min wall for two runs side by side, 28 min of CPU in all |
+| 5 ns step ceiling and KLU (the same deck, tt, +0.8) | 84,824 | 24.9 min wall beside twelve other runs |
+
+The 20 ns and 5 ns settings give the same 128-code mean at +0.8 of full scale (3.6016, 0.039 % FSR
+from the input), so the bench uses 20 ns and KLU. A 14 us stretch from PD release gave the same 11
+codes at 1 ns, 5 ns and 20 ns, in 121 s, 90 s and 50 s. Scaled from that stretch, one run costs
+about 6.4 min of CPU on an idle core. It took about 14 min while the 8 cores were shared, which is
+over the 10 min that the plan allows. The agree bench's three runs at a corner took 25.3 min wall
+with twelve runs sharing the machine. The convert and agree benches allow 60 min.
+
+CI_TIME
 
 ## Documents
 
-- doc/design_review.rst: the review table of the plan, with the bench or run that covers each case.
+- doc/design_review.rst: the review table of the plan and of the first circuits, with the bench or
+  run that covers each case.
 - doc/design_notes.md: design failures met, with cause and fix.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut, with its cause and fix. Figures are
+Each entry is a design failure met while building the blocks, with its cause and fix. Figures are
 schematic simulations at the corner named.
 
 ## N1. Transmission gates near mid-rail at slow_cold
@@ -17,8 +17,11 @@ schematic simulations at the corner named.
   output common mode, and "input pair off, outputs low" is also a solution.
 - Cause 2: the kit pfet_01v8 needs about 1.26 V of source-gate voltage for 10 uA at W = 4 um,
   L = 1 um, so the PMOS loads and the second stage have no headroom at 1.62 V.
-- Fix, not applied yet: low-Vt PMOS (or much wider devices) in the reference diode, loads, CMFB diode
-  and second stage, and a DC path that closes only the differential part of the loop.
+- Fix: every PMOS that stacks against the input pair is pfet_01v8_lvt (reference diode, loads, CMFB
+  diode, second stage), the input pair is a wider low-Vt NMOS at L = 1 in weak inversion, and the
+  fixture's DC paths close only the differential loop with the input common mode held at VCMI. The
+  bench gives `.nodeset` values and prints the tail current and the smallest saturation margin.
+  Stability bench at every corner: tail current 18.6 to 21.1 uA, margin at least 167 mV (slow_cold).
 
 ## N3. Comparator hysteresis
 - Seen at tt: 6.5 mV of systematic offset.
@@ -31,19 +34,33 @@ schematic simulations at the corner named.
 - Seen at every corner: 14 to 19 mV on a signal input through 5 kOhm and 0.3 pF, mostly common mode.
 - Cause: channel charge of the input devices as the tail turns on. It scales with W L, and smaller
   devices cost offset.
+- With the real source (the OTA output holding Cf2 with its summing node open in slot 15), x2 moves by
+  5.4 mV across slot 15 at fast_hot, against 1.0 mV with LATCH held low (settle bench). That is small
+  against the 125 mV spacing of the quantizer thresholds, and the loop shapes it like quantization
+  error.
 - Fix: not applied. An isolating stage ahead of the input pairs is the next step. The row stays in
   the pending list.
 
 ## N5. String tap time constant
-- Seen at tt: 13.3 ns with 6 kOhm sub-strings, against 10 ns.
-- Cause: the +-t/2 taps see about 4.8 kOhm of main string, plus the sub-string and two switches.
-- Fix so far: 4 kOhm sub-strings and wider half-tap switches give 11.6 ns at tt and 17.7 ns at
-  slow_cold, still short. The pending list carries the row.
+- Seen at tt: 13.3 ns with 6 kOhm sub-strings, against 10 ns. Later 11.6 ns at tt and 17.7 ns at
+  slow_cold with 4 kOhm sub-strings.
+- Cause: Cdac1 takes its charge from the main string, about 5.6 kOhm at the +-t/2 taps, and the
+  poly-to-substrate capacitance of the main string and of the sub-strings slows its recovery. With
+  ideal switches and no resistor capacitance the floor is 6.9 ns at slow_cold, and the resistor
+  capacitance alone takes it to 14.9 ns.
+- Fix so far: low-Vt half-level switches and sub-string strips of 14 um instead of 30 um give 9.3 ns at
+  tt, 7.3 ns at fast_hot, 11.8 ns at slow_cold and 12.6 ns at slow_hot (string bench). The level error
+  rose to 28 ppm at slow_hot, inside 100 ppm.
+- Open: lower sub-string resistance traded the level error away (51 to 77 ppm) for 11.8 ns. About
+  60 % more string current (5 strips a unit, about 65 uW at tt) gives 9.4 ns at slow_hot, which is
+  over the string's 40 uW budget. The row stays pending. Even 17.7 ns settles to about 1e-7 in the
+  293 ns phase.
 
 ## N6. String cut switches at slow_cold
 - Seen: 21.8 ohm in total at slow_cold against 20 ohm.
-- Cause: the bottom NMOS has only 1.2 V of gate drive at 1.62 V.
-- Fix: not applied. About 15 % more width in both cut switches is the next step.
+- Cause: the top PMOS carried 13.3 ohm of it and the bottom NMOS, with 1.2 V of gate drive, the rest.
+- Fix: both widened by 25 % (600 um and 200 um). The pair reads 17.4 ohm at slow_cold and the string
+  leaks under 1 nA in power-down at fast_hot (string bench).
 
 ## N7. Bias cut starved IBIAS at slow_cold
 - Seen in the wake bench at slow_cold: the bias current sat near 6.6 uA instead of 10 uA.
@@ -62,3 +79,33 @@ schematic simulations at the corner named.
 - Fix: in reset the output plates of Cf1 and Cf2 are shorted to each other instead of tied to VMID,
   and the summing plates go to VCMI. The charge on Cf is cleared and the input pair still sees VCMI
   whatever the outputs do.
+
+## N9. Dead OTA through the CMFB reference switches
+- Seen in the settle bench at tt: the CMFB node dipped below ground at start-up and the OTA stayed off.
+- Cause: the SC CMFB took its reference from vbn. With cmfb below ground a reference switch that should
+  have been off conducted from vbn, starving the tail.
+- Fix: the SC CMFB has a reference diode of its own (vcmr), a copy of the CMFB device, with its own
+  power-down clamp.
+
+## N10. Zero-code DAC switches at slow_cold
+- Seen in the settle bench at slow_cold: 0.327 % settling error and a -486.5 mV step on x1 where
+  -500 mV was expected.
+- Cause: the switches that put the DAC outputs on VMID for code 2 were standard devices, nearly off at
+  0.9 V and slow_cold, so the Cdac1 input plates crept for hundreds of nanoseconds.
+- Fix: low-Vt devices. The error fell to 0.0071 % and the step to -499.7 mV at slow_cold.
+
+## N11. False CM-loop crossing at fast_hot
+- Seen in the stability bench at fast_hot: a common-mode loop crossing near 10 Hz.
+- Cause: at 1 GH the fixture's DC-path inductors had less impedance than the 64 fF CMFB capacitors.
+- Fix: 1 TH inductors, open far below the loop's band.
+
+## N12. OTA output common mode low
+- Seen in the stability bench at tt: the output common mode 23 mV below VMID.
+- Cause: the CMFB diode was narrower than the CMFB device, so their thresholds differed.
+- Fix: the diode is a copy of the CMFB device and the loads were trimmed to 2.2 um. The offset left is
+  10 to 20 mV (wake bench), well inside the output swing.
+
+## N13. OTA gain and margin of the first cut on low-Vt loads
+- Seen in the stability bench: 60.5 dB of DC gain and 65 deg of phase margin at fast_hot.
+- Fix: L = 1 on the input pair and the second-stage drivers, and a 6 kOhm zero resistor (about twice
+  1/gm6) that puts the zero in the left half-plane near 50 MHz. DC gain is now 64.9 dB or more.
