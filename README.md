@@ -86,13 +86,14 @@ A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus thro
 |---|---|---|
 | 1 ns step ceiling, default solver (first convert run, tt, +0.8) | not finished | stopped by the bench's 30 min limit after 29.8 min of CPU |
 | 20 ns step ceiling and KLU (convert bench, tt, +-0.8) | 74,671 | 14.3 min wall for two runs side by side, 28 min of CPU in all |
+| The same, on an otherwise idle machine | 74,671 | 9.1 min wall for two runs side by side, 18 min of CPU in all |
 | 5 ns step ceiling and KLU (the same deck, tt, +0.8) | 84,824 | 24.9 min wall beside twelve other runs |
 
 The 20 ns and 5 ns settings give the same 128-code mean at +0.8 of full scale (3.6016, 0.039 % FSR
 from the input), so the bench uses 20 ns and KLU. A 14 us stretch from PD release gave the same 11
-codes at 1 ns, 5 ns and 20 ns, in 121 s, 90 s and 50 s. Scaled from that stretch, one run costs
-about 6.4 min of CPU on an idle core. It took about 14 min while the 8 cores were shared, which is
-over the 10 min that the plan allows. The agree bench's three runs at a corner took 25.3 min wall
+codes at 1 ns, 5 ns and 20 ns, in 121 s, 90 s and 50 s. One run costs about 9 min of CPU with one
+other run beside it, and about 14 min while the 8 cores were shared, which is over the 10 min that
+the plan allows. The agree bench's three runs at a corner took 25.3 min wall
 with twelve runs sharing the machine. The convert and agree benches allow 60 min.
 
 CI_TIME
