@@ -45,8 +45,8 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 Every figure is a schematic simulation without mismatch, the worst over every corner that its row
 names, with that corner. The short benches and the power benches come from `signoff sim` runs of
 each bench at each corner on this revision's circuits. The convert rows come from the convert bench
-at tt (`make convert`) and the agree bench at each corner, run the same way. No figure comes from the
-model or from an extracted layout yet.
+at tt (`make convert`) and the agree bench at each corner, run the same way. The CI run of `.ci/run` on a clean clone of this revision gave the same worst
+figures. No figure comes from the model or from an extracted layout yet.
 
 | Row | Worst figure | Limit | Margin |
 |---|---|---|---|
@@ -61,7 +61,7 @@ model or from an extracted layout yet.
 | pd_current | 0.88 uA (fast_hot) | 2 uA | 1.12 uA |
 | ota_sat_margin (project) | 167 mV (slow_cold) | at least 50 mV | 117 mV |
 | ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | 15 to 25 uA | 3.6 uA |
-| settle_step_int1 and settle_step_int2 (project) | -499.6 mV and -249.6 mV (slow_cold) | -500 and -250 mV within 2 % | 1.9 % |
+| settle_step_int1 and settle_step_int2 (project) | -499.6 mV and -249.6 mV (slow_hot) | -500 and -250 mV within 2 % | 1.9 % |
 | string_levels (project) | 28.1 ppm (slow_hot) | 100 ppm | 72 ppm |
 | string_half_levels (project) | 28.4 ppm (slow_hot) | 100 ppm | 72 ppm |
 | string_tap_tau (project) | 12.5 ns (slow_hot), unmet | 10 ns | -2.5 ns |
@@ -96,7 +96,9 @@ other run beside it, and about 14 min while the 8 cores were shared, which is ov
 the plan allows. The agree bench's three runs at a corner took 25.3 min wall
 with twelve runs sharing the machine. The convert and agree benches allow 60 min.
 
-CI_TIME
+The whole of `.ci/run` on a clean clone (pytest, then `signoff run` on signoff/houla.toml with its
+14 whole-macro runs and the planted Miller fault) took 26.0 min wall and 198 min of CPU on this
+8-core machine. On a 2-core machine the whole-macro runs alone would need about an hour.
 
 ## Documents
 
