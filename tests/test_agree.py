@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,14 +11,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 import agree  # noqa: E402
 
-from traces import VDD, write_trace  # noqa: E402
+from traces import VDD, codes_for  # noqa: E402
 
 # Stand-in simulator: reads the deck's input and trace path and writes codes whose mean level
 # is the input plus an offset taken from AGREE_OFFSETS, or a broken trace when asked.
 FAKE_NGSPICE = r'''#!{python}
 import os, re, sys
 sys.path.insert(0, {tests!r})
-from traces import write_trace
+from traces import codes_for, write_trace
 deck = open(sys.argv[-1]).read()
 vin = float(re.search(r"^\.param vin_frac=(\S+)", deck, re.M).group(1))
 trace = re.search(r"^wrdata (\S+)", deck, re.M).group(1)
@@ -32,20 +31,8 @@ if mode == "garbled" and vin == 0:
     open(trace, "w").write("time v(code2) v(code1) v(code0) v(valid) v(ready)\n0 0 0 x 0 0\n")
     sys.exit(0)
 offset = dict(zip((0.0, 0.5, -0.5), map(float, os.environ["AGREE_OFFSETS"].split(","))))[vin]
-# 2 + 2 * level: a pattern of two codes whose mean level is vin + offset
-target = 2 + 2 * (vin + offset)
-low = int(target // 1)
-share = round((target - low) * 128)
-write_trace(trace, [low + 1] * share + [low] * (128 - share) + [2] * 4)
+write_trace(trace, list(codes_for(vin + offset)) + [2] * 4)
 '''
-
-
-def codes_for(level):
-    """128 codes of mean level `level`, a multiple of 1/128."""
-    target = 2 + 2 * level
-    low = int(target // 1)
-    share = round((target - low) * 128)
-    return np.array([low + 1] * share + [low] * (128 - share))
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations([0.01, 0.03, 0.06])))

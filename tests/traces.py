@@ -29,3 +29,11 @@ def write_trace(path, code_list, start=5e-6):
     with open(path, "w") as handle:
         handle.write(" ".join(codes.COLUMNS) + "\n")
         np.savetxt(handle, data)
+
+
+def codes_for(level, count=128):
+    """`count` codes of two neighbouring values whose mean level is `level`, to 1/count."""
+    target = 2 + 2 * level
+    low = int(target // 1)
+    share = round((target - low) * count)
+    return np.array([low + 1] * share + [low] * (count - share))
