@@ -3,15 +3,21 @@ CONFIG := signoff/houla.toml
 .PHONY: convert test
 
 # typical burst conversion at the trim points, prints the mean codes
-convert: logic
+convert: logic layout
 	signoff sim $(CONFIG) convert --corner tt --at vin_frac=-0.8,0.8
 
-test: logic
+test: logic layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	  case $$config in *.limits.toml|*/crossings.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# block benches at the crossings of the specification's ranges, three cores at most
+.PHONY: crossings
+
+crossings:
+	signoff run -j 3 signoff/crossings.toml
 
 # RTL for d_cosim and the netlist on kit cells, both in build/logic
 .PHONY: logic
@@ -33,3 +39,13 @@ $(LOGIC)/ctrl_gates.spice: rtl/ctrl.sv logic/synth.ys logic/cell_netlist.py top/
 	yosys -q -l $(LOGIC)/synth.log -s logic/synth.ys
 	python3 logic/cell_netlist.py finish $(LOGIC)/ctrl_raw.spice $(CELLS)/spice/sky130_fd_sc_hd.spice \
 	  $(LOGIC)/cells_tt.lib top/ctrl_gates_wrap.spice $@ --config $(CONFIG)
+
+# OTA core drawn from the kit's device generators
+.PHONY: layout
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl > build/gds/ota.log 2>&1 || (tail -20 build/gds/ota.log; exit 1)
+	test -s $@

@@ -99,6 +99,51 @@ vbcm bcm_ac 0 dc 0 ac 1
 xb_beta vdd 0 lo hi lo hi hi lo hi lo h1p h1n h1p h1n h2p h2n h2p h2n bforce bforce loop_fixture
 vbforce bforce 0 dc 0.9 ac 1
 
+* OPERATING-POINT PROBES
+* Extraction renumbers the OTA's transistors, so they can't be read by name. Each probe holds copies of
+* the devices meant to be saturated, with the OTA schematic's sizes, and drives their terminals from the
+* OTA's labelled nets through unity VCVS. A copy then carries the current and saturation margin of its
+* original at DC and loads no node.
+.subckt ota_probe vdd vss ib vbn vcmr vcp cmfb tail inpi inni xp xn outp outn
+evdd cvdd 0 vdd 0 1
+evss cvss 0 vss 0 1
+eib cib 0 ib 0 1
+evbn cvbn 0 vbn 0 1
+evcmr cvcmr 0 vcmr 0 1
+evcp cvcp 0 vcp 0 1
+ecmfb ccmfb 0 cmfb 0 1
+etail ctail 0 tail 0 1
+einpi cinpi 0 inpi 0 1
+einni cinni 0 inni 0 1
+exp cxp 0 xp 0 1
+exn cxn 0 xn 0 1
+eoutp coutp 0 outp 0 1
+eoutn coutn 0 outn 0 1
+xmpref cib cib cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpbn cvbn cib cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnref cvbn cvbn cvss cvss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcm cvcmr cib cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xmncm cvcmr cvcmr cvss cvss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xm1p cxp cinpi ctail cvss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+xm1n cxn cinni ctail cvss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+xmtail ctail cvbn cvss cvss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xm3p cxp cib cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02
+xm3n cxn cib cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02
+xm4p cxp cvcp cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xm4n cxn cvcp cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xmcmfb cvcp ccmfb cvss cvss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xmcdio cvcp cvcp cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xm6p coutp cxp cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xm6n coutn cxn cvdd cvdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xm7p coutp cvbn cvss cvss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xm7n coutn cvbn cvss cvss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+.ends ota_probe
+
+xprobe_a_v vdd 0 xa_v.ib xa_v.xota.vbn xa_v.xota.vcmr xa_v.xota.vcp xa_v.xota.cmfb xa_v.xota.tail
++ xa_v.xota.inpi xa_v.xota.inni xa_v.xota.xp xa_v.xota.xn aoutp_v aoutn_v ota_probe
+xprobe_b_v vdd 0 xb_v.ib xb_v.xota.vbn xb_v.xota.vcmr xb_v.xota.vcp xb_v.xota.cmfb xb_v.xota.tail
++ xb_v.xota.inpi xb_v.xota.inni xb_v.xota.xp xb_v.xota.xn boutp_v boutn_v ota_probe
+
 * OPERATING POINT GUESS
 * Keeps .op off the dead point (input pair off, outputs at a rail).
 .nodeset v(xa_v.xota.inpi)=0.9 v(xa_v.xota.inni)=0.9 v(xa_v.xota.tail)=0.35 v(xa_v.xota.cmfb)=0.7
@@ -124,35 +169,37 @@ op
 
 * OPERATING POINT
 * Margin above saturation, |vds| - |vdsat|, over the devices meant to be saturated, in both integrator
-* configurations. Switches and power-down clamps are left out.
-let tail_current_ua = 1e6 * @m.xa_v.xota.xmtail.msky130_fd_pr__nfet_01v8[id]
+* configurations, read on the probes. Switches and power-down clamps are left out.
+let tail_current_ua = 1e6 * @m.xprobe_a_v.xmtail.msky130_fd_pr__nfet_01v8[id]
 let sat_margin_mv = 1e4
 set dot = "."
+set x = "x"
+set under = "_"
 set vds = "[vds]"
 set vdsat = "[vdsat]"
 set nfet = ( xmnref xmncm xmtail xmcmfb xm7p xm7n )
 set nlvt = ( xm1p xm1n )
 set plvt = ( xmpref xmpbn xmpcm xm3p xm3n xm4p xm4n xmcdio xm6p xm6n )
 echo "saturated devices: $nfet $nlvt $plvt"
-set sub = xota
+set sub = probe
 set mn = msky130_fd_pr__nfet_01v8
 set mnl = msky130_fd_pr__nfet_01v8_lvt
 set mpl = msky130_fd_pr__pfet_01v8_lvt
-foreach copy xa_v xb_v
+foreach copy a_v b_v
   foreach dev $nfet
-    set name = "@m$dot$copy$dot$sub$dot$dev$dot$mn"
+    set name = "@m$dot$x$sub$under$copy$dot$dev$dot$mn"
     let margin = 1e3 * (abs($name$vds) - abs($name$vdsat))
     echo "margin $copy $dev $&margin mV"
     let sat_margin_mv = min(sat_margin_mv, margin)
   end
   foreach dev $nlvt
-    set name = "@m$dot$copy$dot$sub$dot$dev$dot$mnl"
+    set name = "@m$dot$x$sub$under$copy$dot$dev$dot$mnl"
     let margin = 1e3 * (abs($name$vds) - abs($name$vdsat))
     echo "margin $copy $dev $&margin mV"
     let sat_margin_mv = min(sat_margin_mv, margin)
   end
   foreach dev $plvt
-    set name = "@m$dot$copy$dot$sub$dot$dev$dot$mpl"
+    set name = "@m$dot$x$sub$under$copy$dot$dev$dot$mpl"
     let margin = 1e3 * (abs($name$vds) - abs($name$vdsat))
     echo "margin $copy $dev $&margin mV"
     let sat_margin_mv = min(sat_margin_mv, margin)
@@ -161,11 +208,11 @@ end
 
 * SUPPLY CURRENT
 * Every branch of the OTA reaches VDD through one of the low-Vt PMOS.
-set fixture = xa_v
+set copy = a_v
 set id = "[id]"
 let ota_supply_ua = 0
 foreach dev $plvt
-  set name = "@m$dot$fixture$dot$sub$dot$dev$dot$mpl"
+  set name = "@m$dot$x$sub$under$copy$dot$dev$dot$mpl"
   let ota_supply_ua = ota_supply_ua + 1e6 * abs($name$id)
 end
 echo "ota_supply_ua = $&ota_supply_ua"

@@ -263,6 +263,23 @@ echo "threshold_error_ppm = $&th_error"
 echo "string_ua = $&string_ua"
 echo "cut_ohm = $&cut_ohm"
 
+* SIGNED LEVELS AT EVERY TRIM CODE
+* Each tap against its ideal share of the span, ppm of full scale, read with SEL at 4 (+t on dac_p,
+* -t on dac_n) and at 3 (+t/2 on dac_p, -t/2 on dac_n).
+* The half figure is the +t/2 output against half of the +t output, both differential.
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let level_tp = error_p[64 + $code]
+  let level_hp = error_p[48 + $code]
+  let level_hn = error_n[48 + $code]
+  let level_tn = error_n[64 + $code]
+  echo "level_tp_{$code}_ppm = $&level_tp"
+  echo "level_hp_{$code}_ppm = $&level_hp"
+  echo "level_hn_{$code}_ppm = $&level_hn"
+  echo "level_tn_{$code}_ppm = $&level_tn"
+  let half = (dp[48 + $code] - dp[64 + $code] / 2) / full * 1e6
+  echo "half_{$code}_ppm = $&half"
+end
+
 * TAP SETTLING
 * Each run steps from code 2 at 20 ns with the trim at code 7, where the sub-string taps
 * sit near their middle. Tau is the time from 63.2% to 86.5% of the step.

@@ -4,11 +4,10 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends ota_tg
 
-* MIM CAPACITOR WITH BOTTOM-PLATE LOAD
-* The kit model has no bottom plate to substrate, so 0.08 fF/um2 of area stands in as an estimated wire load.
-.subckt ota_mim top bottom vss w=5.65 l=5.65
+* MIM CAPACITOR
+* The kit model has no bottom plate to substrate. Extraction of the layout adds it.
+.subckt ota_mim top bottom w=5.65 l=5.65
 xc top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
-cbp bottom vss {0.08f*w*l}
 .ends ota_mim
 
 .subckt ota vdd vss sum1p sum1n sum2p sum2n outp outn cf1p cf1n cf2p cf2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b
@@ -52,18 +51,18 @@ xm7n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=11
 * MILLER COMPENSATION
 xrzp xp zp vss sky130_fd_pr__res_high_po w=1.41 l=26                                                          $ about 6 kOhm, twice 1/gm6, zero in the left half-plane near 50 MHz
 xrzn xn zn vss sky130_fd_pr__res_high_po w=1.41 l=26
-xccp zp outp vss ota_mim w=22.4 l=22.4                                                                        $ 1.0 pF
-xccn zn outn vss ota_mim w=22.4 l=22.4
+xccp zp outp ota_mim w=22.4 l=22.4                                                                        $ 1.0 pF
+xccn zn outn ota_mim w=22.4 l=22.4
 
 * SWITCHED-CAPACITOR CMFB
 * Each set of Cs is charged to vmid - vcmr in one phase and placed beside Cc in the other, so cmfb sits at
 * vcmr when the output common mode equals vmid.
-xccmp outp cmfb vss ota_mim
-xccmn outn cmfb vss ota_mim
-xcsap csap csab vss ota_mim
-xcsan csan csab2 vss ota_mim
-xcsbp csbp csbb vss ota_mim
-xcsbn csbn csbb2 vss ota_mim
+xccmp outp cmfb ota_mim
+xccmn outn cmfb ota_mim
+xcsap csap csab ota_mim
+xcsan csan csab2 ota_mim
+xcsbp csbp csbb ota_mim
+xcsbn csbn csbb2 ota_mim
 xswa1 csap vmid p1 p1_b vdd vss ota_tg wn=1 wp=1
 xswa2 csan vmid p1 p1_b vdd vss ota_tg wn=1 wp=1
 xswa3 csab vcmr p1 p1_b vdd vss ota_tg wn=1 wp=1
@@ -100,9 +99,4 @@ xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpdvcmr vcmr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdcm cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-cwxp xp vss 10f
-cwxn xn vss 10f
-cwop outp vss 20f
-cwon outn vss 20f
 .ends ota

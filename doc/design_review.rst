@@ -165,8 +165,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - serious
      - After drawing, the Miller fault patches the layout script and the schematic together, and
        every layout fault remakes the GDS in its ``build``.
-     - Not drawn yet. Today the Miller fault patches ``cells/ota.spice`` and is caught by the
-       stability rows.
+     - Planted fault ``miller_tenth`` in ``signoff/houla.toml``: it patches ``layout/ota.tcl`` and
+       ``cells/ota.spice`` together, remakes the GDS with ``make layout`` and turns pm_int1 red.
    * - P2
      - A saturation margin taken over every OTA device cannot pass, because switches and clamps sit
        at zero drain-source voltage or off.
@@ -186,7 +186,8 @@ the row stands in ``signoff/pending`` and the table says so.
        whole-macro runs among them.
      - serious
      - Crossing cases live in a configuration of their own with block benches only.
-     - ``make crossings`` (not built yet).
+     - ``make crossings`` runs ``signoff/crossings.toml``, outside CI. Results are in
+       ``doc/crossings.md``.
    * - P5
      - The agree bench picked the worst of three inputs untested, and an SNDR routine 3 dB off would
        pass a comparison of two bitstreams through it.
@@ -194,3 +195,29 @@ the row stands in ``signoff/pending`` and the table says so.
      - Known-answer tests with unequal values in every order, and a missing, a crashed and a garbled
        run that must fail.
      - ``tests/test_agree.py``. The SNDR routine's tests come with the model (not built yet).
+   * - D1
+     - On the extracted OTA the stability bench found no device: extracted devices are renumbered,
+       so the tail current and saturation margins read by device name stopped the run.
+     - serious
+     - The bench reads every named device through a copy at its schematic size, driven by the
+       labelled nets of the OTA through unity controlled sources, so the copies load nothing.
+       Checked against the direct reading on the schematic at tt: equal in every printed digit.
+     - Project rows ``ota_sat_margin`` and ``ota_tail_current`` on the extracted OTA at every corner.
+       The copies must follow any resize of ``cells/ota.spice``.
+   * - D2
+     - With mismatch, the worst of the 64 string levels over the trim codes exceeds 100 ppm in one
+       sample of 20 at every corner (109 ppm at slow_cold), although each level's sigma is under
+       40 ppm.
+     - minor
+     - The budget is a sigma, so each tap at every trim code and the +-t/2 ratio at every code get
+       a row with ``statistic = "sigma"``. The largest sigma is that of the +-t/2 taps.
+     - 80 mismatch rows on the string bench at tt and slow_cold (20 samples).
+   * - D3
+     - In the comparator and offset benches the threshold pins are fed through 5 kOhm with no
+       capacitance. A 30 mV shift of a threshold reads as 16.3 mV, because kickback on the bare
+       threshold pins moves them during the decision.
+     - minor: the loop shapes a threshold error like quantization error, and the whole-macro runs
+       use the string's own taps
+     - Open. The flash thresholds depend on the real impedance of the string's threshold taps, so the
+       comparator must be checked on them, and both benches need a threshold load like the string's.
+     - Not covered yet. It stands in ``signoff/pending`` under ``comparator-threshold-load``.

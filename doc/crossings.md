@@ -19,9 +19,9 @@ specification's row of the same name.
 ## Run
 
 All figures below come from one run of `make crossings` (`signoff run -j 3 signoff/crossings.toml`)
-on 2026-12-22, on the schematics of commit e2ba29f with no local change to the cells, benches or
-top level. No block is drawn yet, so the OTA rows that name an extracted OTA are met on the schematic
-only. The run took 2 min 35 s on three cores and 440 s of CPU time.
+on 2026-12-22. The OTA is its extracted layout (Magic, capacitance only, from `layout/ota.tcl`), and
+every other block is its schematic. The run took 2 min 32 s on three cores and 412 s of CPU time. Its
+last line was "SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec", with 13 of 15 rows met.
 
 ## Results
 
@@ -29,15 +29,15 @@ A value in bold misses its limit.
 
 | Row | Limit | Unit | slow_cold_typical_rc | fast_hot_low_supply | slow_devices_low_rc | fast_devices_high_rc |
 |---|---|---|---|---|---|---|
-| settling | at most 0.1 | % | 0.0079 | 0.0017 | 0.0066 | 0.0023 |
-| pm_int1 | at least 55 | deg | 89.8 | 74.7 | 78.3 | 84.6 |
-| pm_int2 | at least 55 | deg | 98.2 | 85.9 | 89.2 | 98.6 |
-| pm_cmfb | at least 45 | deg | 84.4 | 77.5 | 79.0 | 83.4 |
-| ota_sat_margin | at least 50 | mV | 166.7 | 220.5 | 174.0 | 214.9 |
+| settling | at most 0.1 | % | 0.00071 | 0.00029 | 0.0044 | 0.00023 |
+| pm_int1 | at least 55 | deg | 84.4 | 71.7 | 74.9 | 81.7 |
+| pm_int2 | at least 55 | deg | 92.2 | 82.3 | 85.3 | 94.8 |
+| pm_cmfb | at least 45 | deg | 78.9 | 75.5 | 76.4 | 79.8 |
+| ota_sat_margin | at least 50 | mV | 166.5 | 220.7 | 173.8 | 215.1 |
 | ota_tail_current | 15 to 25 | uA | 18.57 | 20.10 | 19.73 | 20.19 |
-| settle_step_int1 | -510 to -490 | mV | -499.62 | -499.67 | -499.87 | -499.78 |
-| settle_step_int2 | -255 to -245 | mV | -249.64 | -249.44 | -249.74 | -249.67 |
-| wakeup | at most 6.25 | us | 2.90 | 2.39 | 2.83 | 2.72 |
+| settle_step_int1 | -510 to -490 | mV | -499.9 | -499.7 | -499.9 | -499.9 |
+| settle_step_int2 | -255 to -245 | mV | -246.5 | -246.8 | -246.2 | -247.7 |
+| wakeup | at most 6.25 | us | 3.31 | 3.20 | 3.33 | 3.23 |
 | string_levels | at most 100 | ppm | 17.3 | 2.9 | 15.6 | 5.1 |
 | string_half_levels | at most 100 | ppm | 17.3 | 4.1 | 15.7 | 5.5 |
 | string_tap_tau | at most 10 | ns | 9.34 | 7.33 | 7.35 | **11.61** |
@@ -45,19 +45,13 @@ A value in bold misses its limit.
 | comparator_decide | at most 20 | ns | 0.77 | 0.48 | 0.63 | 0.42 |
 | comparator_kickback | at most 5 | mV | **13.7** | **18.1** | **15.4** | **17.4** |
 
-At the locked corners string_cut is judged at slow_cold alone. Here it runs at every crossing.
+At the locked corners string_cut is judged at slow_cold alone. Here it runs at every crossing. The
+smallest saturation margin is the tail device's at every crossing.
 
-Other figures of the same run:
-
-| Corner | DC gain (dB) | Unity gain, int1 and int2 (MHz) | Output common mode (V) | Wake-up of bias and common mode (us) |
-|---|---|---|---|---|
-| slow_cold_typical_rc | 65.8 | 14.0, 16.4 | 0.888 | 0.41, 2.90 |
-| fast_hot_low_supply | 63.2 | 12.3, 14.1 | 0.880 | 0.41, 2.39 |
-| slow_devices_low_rc | 66.7 | 13.8, 15.6 | 0.890 | 0.41, 2.83 |
-| fast_devices_high_rc | 65.7 | 11.6, 13.8 | 0.879 | 0.41, 2.72 |
-
-The smallest saturation margin is the tail device's at every crossing (tail node 0.27 V at
-slow_cold_typical_rc). The next device is at least 25 mV further from the triode edge.
+An earlier run of the same configuration with the OTA's schematic, before the OTA was drawn, met the
+same 13 rows. The extracted OTA moved the x2 step from about -249.6 mV to -246.2 to -247.7 mV, the
+integrator 1 phase margin at fast_hot_low_supply from 74.7 to 71.7 deg, and wake-up from 2.4 to 2.9 us
+to 3.2 to 3.3 us.
 
 ## Misses
 
@@ -79,4 +73,3 @@ Both misses are the ones already open at the locked corners.
 - The whole-macro benches (convert, agree, power and powerdown) and the model rows were not run at
   the crossings.
 - No mismatch samples were drawn. Every figure is the nominal device.
-- No extracted layout was simulated.

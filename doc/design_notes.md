@@ -109,3 +109,45 @@ schematic simulations at the corner named.
 - Seen in the stability bench: 60.5 dB of DC gain and 65 deg of phase margin at fast_hot.
 - Fix: L = 1 on the input pair and the second-stage drivers, and a 6 kOhm zero resistor (about twice
   1/gm6) that puts the zero in the left half-plane near 50 MHz. DC gain is now 64.9 dB or more.
+
+## N14. First drawings of the OTA
+- Seen in `signoff run signoff/ota.toml` while drawing: LVS found both zero resistors open at one end,
+  and Magic's rules gave 189 metal1 minimum-area errors (met1.6), 453 metal3 minimum-area errors
+  (met3.6) and 96 metal3 spacing errors (met3.2).
+- Causes: the kit's generator draws res_high_po standing, so the vias missed its ends. The unused gate
+  pads of the short switches are 0.067 um2. The metal3 pads of the via stacks were too small, and a
+  via pad wider than the 0.3 um tracks left a notch at each track end.
+- Fix: the resistors are placed turned by 90 degrees, the unused gate pads are widened, the metal3
+  pads are stretched away from the next stack, and the tracks are 0.4 um wide. DRC is clean in KLayout
+  and Magic and LVS matches.
+
+## N15. Stability bench dead on the extracted OTA
+- Seen: with the OTA's layout key set, the stability bench stopped at the first device reading
+  ("no such device or model name").
+- Cause: Magic's netlist numbers the devices (X0 to X117), so names such as xmtail exist only in the
+  schematic, and the numbers move with every layout edit.
+- Fix: the bench reads each device meant to be saturated through a copy at its schematic size whose
+  terminals follow the OTA's labelled nets through unity controlled sources. On the schematic at tt
+  the copies and the devices agree in every printed digit (tail 19.96 uA, margin 194.5 mV). The copies
+  must be resized with the OTA.
+
+## N16. Integrator 2 step on the extracted OTA
+- Seen in the settle bench at slow_hot: the x2 step from reset reads -247.6 mV on the extracted OTA
+  against -249.6 mV on its schematic, and x2 sits at 7.7 mV just before its first phase against
+  0.2 uV. The crossings run reads -246.2 to -247.7 mV.
+- Cause: not isolated. The layout routes every net on its own metal3 track across one long channel,
+  so coupling between the OTA outputs and the Cf2 plate tracks while x2 is held is the first
+  suspect.
+- Fix: none yet. The project row holds the step within 2 % of -250 mV and is met (worst -246.2 mV at
+  the crossings), and the loop tolerates far larger errors in its second integrator. A layout with the
+  Cf2 plate tracks shielded from the outputs is the next step.
+
+## N17. Worst string level over 20 mismatch samples
+- Seen in the string bench with 20 mismatch samples: the worst of the 64 levels over the trim codes
+  exceeds 100 ppm of full scale in one sample at every corner (99.5 ppm at tt, 109.1 ppm at slow_cold),
+  and the worst +-t/2 ratio error reaches 100.9 ppm at slow_hot.
+- Cause: the +-t/2 taps carry a sigma of 35 to 42 ppm, and the worst of 64 correlated levels sits
+  near three sigma.
+- Fix: none needed for the budget, which is a sigma of 100 ppm: every tap at every trim code is held
+  by a sigma row (largest 42 ppm). Holding the worst of every sample under 100 ppm would need the
+  +-t/2 sigma about a third lower, through wider main-string strips.
