@@ -65,8 +65,27 @@ xcmp4 vdd 0 inp4 inn4 thp4 thn4 latch4 q4 qb4 comparator
 xloadq4 q4 0 0 vdd vdd q4_load sky130_fd_sc_hd__inv_1
 xloadqb4 qb4 0 0 vdd vdd qb4_load sky130_fd_sc_hd__inv_1
 
+* KNOWN THRESHOLD
+* Comparator 5 has its thresholds 20 mV apart (thp 10 mV up, thn 10 mV down), so its offset must
+* read +20 mV. Kickback on the threshold pins would show here as a smaller step.
+vdiff5 diff5 0 dc 0
+bsp5 srcp5 0 v = {vcm_in} + v(diff5) / 2
+bsn5 srcn5 0 v = {vcm_in} - v(diff5) / 2
+rsp5 srcp5 inp5 5k
+rsn5 srcn5 inn5 5k
+cinp5 inp5 0 0.3p
+cinn5 inn5 0 0.3p
+vthp5 thrp5 thr dc 0.01
+vthn5 thr thrn5 dc 0.01
+rthp5 thrp5 thp5 5k
+rthn5 thrn5 thn5 5k
+xdrv5 latch_b 0 0 vdd vdd latch5 sky130_fd_sc_hd__inv_2
+xcmp5 vdd 0 inp5 inn5 thp5 thn5 latch5 q5 qb5 comparator
+xloadq5 q5 0 0 vdd vdd q5_load sky130_fd_sc_hd__inv_1
+xloadqb5 qb5 0 0 vdd vdd qb5_load sky130_fd_sc_hd__inv_1
+
 .control
-save q1 q2 q3 q4
+save q1 q2 q3 q4 q5
 
 * BRACKET
 * Every comparator must be low at -64 mV and high at +64 mV, or the search has nothing to find.
@@ -75,6 +94,7 @@ foreach level -0.064 0.064
   alter vdiff2 dc = $level
   alter vdiff3 dc = $level
   alter vdiff4 dc = $level
+  alter vdiff5 dc = $level
   tran 0.05n 45n
   let q = v(q1)[length(v(q1)) - 1]
   if (q > 0.9) ne ($level > 0)
@@ -96,6 +116,11 @@ foreach level -0.064 0.064
     echo "comparator 4 is not bracketed by +-64 mV"
     quit 1
   end
+  let q = v(q5)[length(v(q5)) - 1]
+  if (q > 0.9) ne ($level > 0)
+    echo "comparator 5 is not bracketed by +-64 mV"
+    quit 1
+  end
   destroy all
 end
 
@@ -110,6 +135,8 @@ set low3 = -0.064
 set high3 = 0.064
 set low4 = -0.064
 set high4 = 0.064
+set low5 = -0.064
+set high5 = 0.064
 repeat 11
   let middle1 = ($low1 + $high1) / 2
   alter vdiff1 dc = $&middle1
@@ -119,6 +146,8 @@ repeat 11
   alter vdiff3 dc = $&middle3
   let middle4 = ($low4 + $high4) / 2
   alter vdiff4 dc = $&middle4
+  let middle5 = ($low5 + $high5) / 2
+  alter vdiff5 dc = $&middle5
   tran 0.05n 45n
   let middle = ($low1 + $high1) / 2
   if v(q1)[length(v(q1)) - 1] > 0.9
@@ -144,6 +173,12 @@ repeat 11
   else
     set low4 = "$&middle"
   end
+  let middle = ($low5 + $high5) / 2
+  if v(q5)[length(v(q5)) - 1] > 0.9
+    set high5 = "$&middle"
+  else
+    set low5 = "$&middle"
+  end
   destroy all
 end
 
@@ -155,5 +190,7 @@ let offset = ($low3 + $high3) / 2 * 1e3
 echo "offset_3_mv = $&offset"
 let offset = ($low4 + $high4) / 2 * 1e3
 echo "offset_4_mv = $&offset"
+let step = ($low5 + $high5) / 2 * 1e3
+echo "threshold_step_mv = $&step"
 .endc
 .end

@@ -32,8 +32,8 @@ rrstb rst_b vdd 1k
 xota vdd vss sum1p sum1n sum2p sum2n outp outn o1p o1n o2p o2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b vmid ib pd pd_b ota
 xnet vdd vss inp inn dac_p dac_n vcmi vmid sum1p sum1n n1p n1n sum2p sum2n n2p n2n outp outn
 + p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b sc_network
-ccompp outp vss 40f  $ estimated input load of four comparators
-ccompn outn vss 40f
+ccompp outp vss 180f $ estimated input load of four comparators, each tracking on a 32 fF hold capacitor
+ccompn outn vss 180f
 
 * DC PATHS
 * Each summing node is tied at DC to the opposite feedback plate less that plate pair's common mode plus

@@ -190,10 +190,10 @@ xcdac_n15 dac_n sum_n sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 cwire_n dac_n 0 100f $ estimated wire and bottom-plate load
 
 * OTHER TAP LOADS
-cth3 th3 0 30f $ estimated comparator gates and wire
-cth2 th2 0 30f $ estimated comparator gates and wire
-cth1 th1 0 30f $ estimated comparator gates and wire
-cth0 th0 0 30f $ estimated comparator gates and wire
+cth3 th3 0 100f $ estimated comparator hold capacitors and wire
+cth2 th2 0 100f $ estimated comparator hold capacitors and wire
+cth1 th1 0 100f $ estimated comparator hold capacitors and wire
+cth0 th0 0 100f $ estimated comparator hold capacitors and wire
 cvmid vmid 0 200f $ estimated CMFB reference and wire
 cvcmi vcmi 0 200f $ estimated wire
 

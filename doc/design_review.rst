@@ -146,7 +146,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - moderate
      - The three rows stay pending with their figures until the loop converts. The settle bench's
        held-state drift across slot 15 shows kickback with the real source.
-     - ``signoff/pending`` rows string_tap_tau, string_cut and comparator_kickback.
+     - After the loop converted, string_cut and comparator_kickback were met (Design notes, N4 and
+       N6) and their rows left the pending list. string_tap_tau stays pending with its figure.
    * - L5
      - A ``.meas`` result is not a vector in the ``.control`` block of a batch run, so the settle row
        read "no value" although the transient ran.
@@ -214,10 +215,11 @@ the row stands in ``signoff/pending`` and the table says so.
      - 80 mismatch rows on the string bench at tt and slow_cold (20 samples).
    * - D3
      - In the comparator and offset benches the threshold pins are fed through 5 kOhm with no
-       capacitance. A 30 mV shift of a threshold reads as 16.3 mV, because kickback on the bare
-       threshold pins moves them during the decision.
+       capacitance. A threshold difference of 30 mV read as 16.2 mV at tt, because kickback on the
+       bare threshold pins moved them during the decision.
      - minor: the loop shapes a threshold error like quantization error, and the whole-macro runs
        use the string's own taps
-     - Open. The flash thresholds depend on the real impedance of the string's threshold taps, so the
-       comparator must be checked on them, and both benches need a threshold load like the string's.
-     - Not covered yet. It stands in ``signoff/pending`` under ``comparator-threshold-load``.
+     - The comparator's input pairs now sit on hold capacitors behind sampling switches that open
+       before the tail turns on (Design notes, N4). The same 30 mV reads 29.8 mV.
+     - Project row ``comparator_threshold_step``: a fifth comparator in the offset bench with its
+       thresholds 20 mV apart must read 19.5 to 20.5 mV at every corner.

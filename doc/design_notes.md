@@ -32,14 +32,26 @@ schematic simulations at the corner named.
 
 ## N4. Comparator kickback
 - Seen at every corner: 14 to 19 mV on a signal input through 5 kOhm and 0.3 pF, mostly common mode.
-- Cause: channel charge of the input devices as the tail turns on. It scales with W L, and smaller
-  devices cost offset.
-- With the real source (the OTA output holding Cf2 with its summing node open in slot 15), x2 moves by
-  5.4 mV across slot 15 at fast_hot, against 1.0 mV with LATCH held low (settle bench). That is small
-  against the 125 mV spacing of the quantizer thresholds, and the loop shapes it like quantization
-  error.
-- Fix: not applied. An isolating stage ahead of the input pairs is the next step. The row stays in
-  the pending list.
+- Cause: channel charge of the input devices. It is drawn from the gates when the tail pulls down and
+  given back when the reset lifts the tail, each within half a nanosecond, so both LATCH edges gave a
+  spike of about 15 mV.
+- Attempt 1, not kept: copies of the input devices with source and drain on LATCH cancelled only part
+  of it (15.0 mV at tt for W = 3.5 um, 10.7 mV for 2.5 um), because LATCH moves about 0.3 ns before
+  the tail does.
+- Attempt 2, not kept: always-on long devices in series with the tail and the reset slowed both edges
+  and gave 3.4 to 4.9 mV at tt and the slow corners, but 7.2 mV at fast_hot, and the reset did not
+  finish in time at the slow corners.
+- Attempt 3, kept: each input-pair gate sits on a 32 fF MIM hold capacitor behind a low-Vt
+  transmission gate. SAMPLE falls about 80 ps after LATCH rises and rises 0.3 to 0.8 ns after LATCH
+  falls, so the channel charge moves only between the pair and its hold capacitor and is back before
+  the switch closes. The comparator bench reads 1.17 mV at tt, 0.63 mV at slow_cold, 0.54 mV at
+  slow_hot and 1.81 mV at fast_hot, with decisions of 0.67 to 1.27 ns (schematic). With the real
+  source, x2 moves by 0.43 mV across slot 15 at fast_hot, against 5.96 mV before (settle bench).
+- Cost: each input loads its source with about 45 fF while tracking, against 5 fF before, so each OTA
+  output carries about 180 fF from the four comparators and each threshold tap about 90 fF. The
+  stability and string benches carry those estimates. The comparator takes 1.75 uW at tt and
+  10.24 MHz, against 1.52 uW before, so the four take about 7.0 uW, over the plan's 5 uW. The tail is
+  now 1 um and the reset devices 0.42 um to hold that down.
 
 ## N5. String tap time constant
 - Seen at tt: 13.3 ns with 6 kOhm sub-strings, against 10 ns. Later 11.6 ns at tt and 17.7 ns at
