@@ -47,41 +47,41 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 
 ## Results
 
-Every figure is a schematic simulation without mismatch, the worst over every corner that its row
-names, with that corner. The short benches and the power benches come from `signoff sim` runs of
-each bench at each corner on this revision's circuits. The convert rows come from the convert bench
-at tt (`make convert`) and the agree bench at each corner, run the same way. The CI run of `.ci/run` on a clean clone of this revision gave the same worst
-figures. No figure comes from the model or from an extracted layout yet.
+Every figure is the worst over every corner that its row names, with that corner, from the CI run of
+`.ci/run` on a clean clone of this revision (`signoff run signoff/houla.toml`). The OTA is simulated
+as its extracted layout (capacitance only) wherever it appears, and every other block as its
+schematic. The figures are nominal devices, without mismatch. No figure comes from the model yet.
 
 | Row | Worst figure | Limit | Margin |
 |---|---|---|---|
 | convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.039 % FSR (tt, both inputs) | 1 % FSR | 0.96 % FSR |
 | convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (tt) | 1 % FSR | 0.80 % FSR |
-| settling, 250 ns after a full-scale step | 0.0071 % (slow_cold) | 0.1 % | 14 times |
-| pm_int1 | 74.4 deg (fast_hot) | 55 deg | 19.4 deg |
-| pm_int2 | 86.7 deg (fast_hot) | 55 deg | 31.7 deg |
-| pm_cmfb | 77.5 deg (fast_hot) | 45 deg | 32.5 deg |
-| wakeup | 2.88 us (slow_cold) | 6.25 us | 3.37 us |
-| active_power | 346.6 uW (tt), of which 39.0 uW from the reference | 600 uW | 253 uW |
-| pd_current | 0.88 uA (fast_hot) | 2 uA | 1.12 uA |
-| ota_sat_margin (project) | 167 mV (slow_cold) | at least 50 mV | 117 mV |
+| settling, 250 ns after a full-scale step | 0.00093 % (slow_hot) | 0.1 % | over 100 times |
+| pm_int1 | 69.9 deg (fast_hot) | 55 deg | 14.9 deg |
+| pm_int2 | 80.9 deg (fast_hot) | 55 deg | 25.9 deg |
+| pm_cmfb | 74.8 deg (fast_hot) | 45 deg | 29.8 deg |
+| wakeup | 3.28 us (fast_hot) | 6.25 us | 2.97 us |
+| active_power | 346.6 uW (tt) | 600 uW | 253 uW |
+| pd_current | 1.05 uA (fast_hot) | 2 uA | 0.95 uA |
+| ota_dc_gain (OTA alone, signoff/ota.toml) | 64.8 dB (slow_hot) | at least 60 dB | 4.8 dB |
+| ota_sat_margin (project) | 166 mV (slow_cold) | at least 50 mV | 116 mV |
 | ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | 15 to 25 uA | 3.6 uA |
-| settle_step_int1 and settle_step_int2 (project) | -499.6 mV and -249.6 mV (slow_hot) | -500 and -250 mV within 2 % | 1.9 % |
+| settle_step_int1 (project) | -499.7 mV (slow_hot) | -500 mV within 2 % | 1.9 % |
+| settle_step_int2 (project) | -246.6 mV (fast_hot) | -250 mV within 2 % | 0.6 % |
 | string_levels (project) | 28.1 ppm (slow_hot) | 100 ppm | 72 ppm |
 | string_half_levels (project) | 28.4 ppm (slow_hot) | 100 ppm | 72 ppm |
-| string_tap_tau (project) | 12.5 ns (slow_hot), unmet | 10 ns | -2.5 ns |
+| string_tap_tau (project) | 12.6 ns (slow_hot), unmet | 10 ns | -2.6 ns |
 | string_cut (project) | 17.4 ohm (slow_cold) | 20 ohm | 2.6 ohm |
-| comparator_decide (project) | 0.77 ns (slow_cold) | 20 ns | 19.2 ns |
-| comparator_kickback (project) | 19.0 mV (fast_hot), unmet | 5 mV | -14 mV |
+| comparator_decide (project) | 1.27 ns (slow_cold) | 20 ns | 18.7 ns |
+| comparator_kickback (project) | 1.81 mV (fast_hot) | 5 mV | 3.2 mV |
+| comparator_threshold_step (project) | 19.72 mV (fast_hot) | 20 mV within 0.5 mV | 0.22 mV |
 
-Other figures of the same runs: the OTA draws 146 to 163 uA, its DC gain is at least 64.9 dB
-(fast_hot) and its loaded gain-bandwidth as integrator 1 is at least 22.4 MHz (slow_hot), from the
-stability bench. The held states move by at most 0.95 mV (x1) and 5.4 mV (x2, fast_hot) across their
-open-loop slots in the settle bench, the larger from comparator kickback. Wake-up is set by the
-output common mode at every corner, the bias current being within 1 % after 0.41 us.
-
-The model rows (sndr, gain_error_trimmed, agreement), the logic rows and the flow rows have no figure
-yet, and stand with string_tap_tau and comparator_kickback in `signoff/pending`.
+The settle bench's x2 step is 1.4 % short of -250 mV on the extracted OTA, against 0.2 % on its
+schematic (Design notes, N16). The stability bench reads a DC gain of at least 64.8 dB (slow_hot) and a
+supply current of 143 to 161 uA for the OTA. Wake-up is set by the output common mode at every corner, the
+bias current being within 1 % after 0.41 us. The model rows (sndr, gain_error_trimmed, agreement),
+the logic rows and the flow rows have no figure yet, and stand with string_tap_tau in
+`signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md.
 
 ## OTA layout
 
@@ -119,28 +119,32 @@ uncertain by about 16 %.
 
 ## Run time
 
-A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus through d_cosim.
+A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus through d_cosim, the OTA
+extracted and the other blocks on transistors.
 
 | Setting | Time points | Time |
 |---|---|---|
-| 1 ns step ceiling, default solver (first convert run, tt, +0.8) | not finished | stopped by the bench's 30 min limit after 29.8 min of CPU |
-| 20 ns step ceiling and KLU (convert bench, tt, +-0.8) | 74,671 | 14.3 min wall for two runs side by side, 28 min of CPU in all |
-| The same, on an otherwise idle machine | 74,671 | 9.1 min wall for two runs side by side, 18 min of CPU in all |
-| 5 ns step ceiling and KLU (the same deck, tt, +0.8) | 84,824 | 24.9 min wall beside twelve other runs |
+| 1 ns step ceiling, default solver (first convert run, tt, +0.8, OTA schematic, first comparator) | not finished | stopped by the bench's 30 min limit after 29.8 min of CPU |
+| 20 ns step ceiling and KLU (the same, +-0.8, idle machine) | 74,671 | 9.1 min wall for two runs side by side, 18 min of CPU in all |
+| 5 ns step ceiling and KLU (the same, +0.8) | 84,824 | 24.9 min wall beside twelve other runs |
+| 20 ns step ceiling and KLU, extracted OTA and sampled comparator (convert bench, tt, +0.8, idle machine) | 74,755 | 15.3 min wall, 15.2 min of CPU |
+| The same in CI, 16 runs sharing 8 cores | 74,755 | 45 min wall (convert, tt), 47.6 min wall (agree, three runs at tt) |
 
 The 20 ns and 5 ns settings give the same 128-code mean at +0.8 of full scale (3.6016, 0.039 % FSR
 from the input), so the bench uses 20 ns and KLU. A 14 us stretch from PD release gave the same 11
-codes at 1 ns, 5 ns and 20 ns, in 121 s, 90 s and 50 s. One run costs about 9 min of CPU with one
-other run beside it, and about 14 min while the 8 cores were shared, which is over the 10 min that
-the plan allows. The agree bench's three runs at a corner took 25.3 min wall
-with twelve runs sharing the machine. The convert and agree benches allow 60 min.
+codes at 1 ns, 5 ns and 20 ns, in 121 s, 90 s and 50 s. The comparator's sampling switches and hold
+capacitors and the OTA's extracted wiring raised the cost of a time point by about 1.7 times, so one
+run now takes 15 min of CPU, over the 10 min that the plan allows (Design notes, N18). The convert and
+agree benches allow 90 min.
 
-The whole of `.ci/run` on a clean clone (pytest, then `signoff run` on signoff/houla.toml with its
-14 whole-macro runs and the planted Miller fault) took 26.0 min wall and 198 min of CPU on this
-8-core machine. On a 2-core machine the whole-macro runs alone would need about an hour.
+The whole of `.ci/run` on a clean clone took CI_TIME wall and CI_CPU of CPU on this 8-core
+machine. That is pytest, then `signoff run` on signoff/houla.toml (14 whole-macro runs, the
+mismatch samples and the planted Miller fault) and on signoff/ota.toml (layout checks and the planted
+contact fault). On a 2-core machine it would need over 3 hours.
 
 ## Documents
 
 - doc/design_review.rst: the review table of the plan and of the first circuits, with the bench or
   run that covers each case.
 - doc/design_notes.md: design failures met, with cause and fix.
+- doc/crossings.md: the block benches at the crossings of the specification's ranges.

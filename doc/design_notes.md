@@ -163,3 +163,15 @@ schematic simulations at the corner named.
 - Fix: none needed for the budget, which is a sigma of 100 ppm: every tap at every trim code is held
   by a sigma row (largest 42 ppm). Holding the worst of every sample under 100 ppm would need the
   +-t/2 sigma about a third lower, through wider main-string strips.
+
+## N18. Whole-macro run time after the sampled comparator
+- Seen in CI: the three agree runs at tt took 47.6 min wall and the convert run at tt 45 min, with
+  16 runs sharing 8 cores, against the 60 min that the benches allowed. The run before the
+  comparator change took 38 min for the whole of CI.
+- Cause: the time-point count did not move (74,755 points against 74,671 before), so each point
+  costs more. On an idle machine one convert run at tt now takes 15.2 min of CPU, against about 9 min
+  before. The four comparators gained 40 devices and 16 MIM capacitors, and the extracted OTA
+  brings its wiring capacitances.
+- Fix so far: the convert and agree benches allow 90 min. Each run is still far over the 10 min of
+  CPU that the plan allows, and a 2-core machine would need over 3 hours of CI (394 min of CPU).
+  Making the long decks cheaper without touching the circuit is the next step.
