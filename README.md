@@ -128,7 +128,7 @@ extracted and the other blocks on transistors.
 | 20 ns step ceiling and KLU (the same, +-0.8, idle machine) | 74,671 | 9.1 min wall for two runs side by side, 18 min of CPU in all |
 | 5 ns step ceiling and KLU (the same, +0.8) | 84,824 | 24.9 min wall beside twelve other runs |
 | 20 ns step ceiling and KLU, extracted OTA and sampled comparator (convert bench, tt, +0.8, idle machine) | 74,755 | 15.3 min wall, 15.2 min of CPU |
-| The same in CI, 16 runs sharing 8 cores | 74,755 | 45 min wall (convert, tt), 47.6 min wall (agree, three runs at tt) |
+| The same in CI, 16 runs sharing 8 cores | 74,755 | 41.7 min wall (convert, tt), 43.3 min wall (agree, three runs at tt) |
 
 The 20 ns and 5 ns settings give the same 128-code mean at +0.8 of full scale (3.6016, 0.039 % FSR
 from the input), so the bench uses 20 ns and KLU. A 14 us stretch from PD release gave the same 11
@@ -137,7 +137,7 @@ capacitors and the OTA's extracted wiring raised the cost of a time point by abo
 run now takes 15 min of CPU, over the 10 min that the plan allows (Design notes, N18). The convert and
 agree benches allow 90 min.
 
-The whole of `.ci/run` on a clean clone took CI_TIME wall and CI_CPU of CPU on this 8-core
+The whole of `.ci/run` on a clean clone took 47.8 min wall and 371 min of CPU on this 8-core
 machine. That is pytest, then `signoff run` on signoff/houla.toml (14 whole-macro runs, the
 mismatch samples and the planted Miller fault) and on signoff/ota.toml (layout checks and the planted
 contact fault). On a 2-core machine it would need over 3 hours.

@@ -165,7 +165,7 @@ schematic simulations at the corner named.
   +-t/2 sigma about a third lower, through wider main-string strips.
 
 ## N18. Whole-macro run time after the sampled comparator
-- Seen in CI: the three agree runs at tt took 47.6 min wall and the convert run at tt 45 min, with
+- Seen in the first CI run after the change: the three agree runs at tt took 47.6 min wall and the convert run at tt 45 min, with
   16 runs sharing 8 cores, against the 60 min that the benches allowed. The run before the
   comparator change took 38 min for the whole of CI.
 - Cause: the time-point count did not move (74,755 points against 74,671 before), so each point
