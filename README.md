@@ -100,21 +100,21 @@ bench that holds the OTA simulate its extracted netlist (capacitance only).
 ## Mismatch
 
 The blocks that must match have project rows with fixed-seed mismatch samples at typical and at the
-worst corner found for each. Every figure below is a schematic `signoff sim` run of the bench with
-the samples given, and the benches print every per-sample value that the model will read.
+worst corner found for each. Every figure below is a schematic figure from the same CI run as the
+results above, and the benches print every per-sample value that the model will read.
 
 | Rows | Samples | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| comparator_offset_1 to _4, offset sigma of each comparator (offset bench) | 20 | 10 mV | 5.87 to 7.87 mV | 6.75 to 9.48 mV (slow_hot) |
+| comparator_offset_1 to _4, offset sigma of each comparator (offset bench) | 20 | 10 mV | 6.3 to 8.7 mV | 6.8 to 9.4 mV (slow_hot) |
 | cap_cin1_cdac1, Cin1/Cdac1 sigma, each side (caps bench) | 30 | 667 ppm | 215 and 290 ppm | 218 and 295 ppm (fast_hot) |
 | cap_cin1_cf1, Cin1/Cf1 sigma, each side | 30 | 3333 ppm | 207 and 198 ppm | 210 and 202 ppm (fast_hot) |
 | cap_c2d_cf2, C2d/Cf2 sigma, each side | 30 | 3333 ppm | 644 and 731 ppm | 655 and 743 ppm (fast_hot) |
-| string_level, each of +-t and +-t/2 at every trim code (string bench) | 20 | 100 ppm | 11 to 38 ppm (codes 0 and 15) | 11 to 38 ppm (slow_cold, codes 0 and 15) |
-| string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 37 and 42 ppm (codes 15 and 0) | 38 and 42 ppm (slow_cold) |
+| string_level, each of +-t and +-t/2 at every trim code (string bench) | 20 | 100 ppm | 10.9 to 37.7 ppm | 11.0 to 38.0 ppm (slow_cold) |
+| string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 37.0 to 41.7 ppm | 37.2 to 41.9 ppm (slow_cold) |
 
 The capacitor limits follow from the gain trim: at 667 ppm three sigma of Cin1/Cdac1 equal one 0.2 %
 trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. The comparator
-offset sigma at slow_hot (9.48 mV worst) is close to its limit, and at 20 samples a sigma estimate is
+offset sigma at slow_hot (9.4 mV worst) is close to its limit, and at 20 samples a sigma estimate is
 uncertain by about 16 %.
 
 ## Run time
