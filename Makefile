@@ -49,3 +49,12 @@ build/gds/ota.gds: layout/ota.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl > build/gds/ota.log 2>&1 || (tail -20 build/gds/ota.log; exit 1)
 	test -s $@
+
+# datasheet plots from typical-corner runs and from CI's values, so after make test
+.PHONY: plots
+
+PYTHON_EXE ?= python3
+
+plots: logic layout
+	python3 doc/plots/make.py
+	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png

@@ -38,8 +38,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - serious
      - Four interpolating res_high_po sub-strings with 16 one-hot taps each at +-t and +-t/2, their
        loading compensated in the main units.
-     - String bench over all 16 codes (string_levels and string_half_levels rows). Model rows come
-       with the model.
+     - String bench over all 16 codes (string_levels and string_half_levels rows). The model bench
+       reads every level at every trim code into the model (sndr and gain_error rows).
    * - R4
      - The agreement needs transistor means at every corner, and 14 whole-macro runs with the logic
        on transistors would not fit CI.
@@ -70,7 +70,9 @@ the row stands in ``signoff/pending`` and the table says so.
      - The drawn inner coefficient is C2d t0 / Cf2 = 0.234, not 0.25.
      - minor
      - None needed (85 dB); the model uses the drawn ratios.
-     - model rows (model not built yet).
+     - ``tests/test_model.py`` compares the ideal loop with c = 15/32 against the Delta-Sigma
+       Toolbox's simulator on the same NTF (84.7 against 84.5 dB), and the model rows use the
+       capacitors measured by the model bench.
    * - R9
      - The mean of 128 codes from reset depended on the first code counted (0.14 % to 0.48 % FSR).
      - minor
@@ -86,7 +88,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - Tap settling is about 6.6 ns with the switch, not below 5 ns.
      - minor
      - Budget 10 ns, which still settles to 1e-5 in the phase.
-     - String bench ``tap_tau_ns`` (project row string_tap_tau, pending at the slow corners).
+     - String bench ``tap_tau_ns`` (project row string_tap_tau), met at every corner and crossing with five
+       strips a unit (design note N5).
    * - R12
      - Power-down cut switches in series with the string add gain error (100 ohm is 0.4 %).
      - minor
@@ -96,12 +99,14 @@ the row stands in ``signoff/pending`` and the table says so.
      - A 1024-code mean started with the input step reads the gain about 0.085 % low.
      - minor
      - The trim procedure waits 64 samples after each input change.
-     - trim procedure tests (not built yet, pending).
+     - ``trim/procedure.py`` (``WAIT_SAMPLES``). On the model the mean reads 0.095 % low without the
+       wait and 0.015 % low with it (nominal blocks at 85 C, 60 seeds, run outside CI).
    * - R14
      - Head mismatch of res_high_po puts the level error at the 1e-4 edge.
      - minor
      - The level budget includes heads, and units are wide strips in parallel.
-     - string bench with mismatch samples (not run yet).
+     - String bench with 20 mismatch samples at tt and slow_cold (80 sigma rows, largest 42 ppm with three
+       strips a unit).
    * - R15
      - Trim procedure with TRIM[3] stuck low on a part whose own gain error is -0.5 %: it asks for
        code 8, gets code 0 and reads -2.0 %, moves to code 15, gets code 7, sees the expected +1.4 %
@@ -111,7 +116,9 @@ the row stands in ``signoff/pending`` and the table says so.
      - The procedure rejects any part whose remeasured error exceeds 0.25 %, and tests the pins by
        measuring codes 0 and 15 and requiring the full 3.0 % span (a stuck pin shortens it by at
        least 0.2 %).
-     - trim procedure tests with a stuck pin and with an out-of-range part (not built yet, pending).
+     - ``tests/test_trim.py`` on the model: every pin stuck high and low, this case, good parts from
+       -1.0 % to +1.2 % and good parts at -2.0 % and +2.3 % of their own. The model bench prints
+       ``trim_rejected`` for every corner and seed (project row trim_rejects).
    * - L1
      - The first-stage loads and second-stage drivers were pfet_01v8, which need 1.35 V of source-gate
        voltage at slow_cold, so the first stage could not fit under 1.62 V and the input pair had
@@ -147,7 +154,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - The three rows stay pending with their figures until the loop converts. The settle bench's
        held-state drift across slot 15 shows kickback with the real source.
      - After the loop converted, string_cut and comparator_kickback were met (Design notes, N4 and
-       N6) and their rows left the pending list. string_tap_tau stays pending with its figure.
+       N6) and their rows left the pending list. string_tap_tau was met later with five strips a unit
+       (N5).
    * - L5
      - A ``.meas`` result is not a vector in the ``.control`` block of a batch run, so the settle row
        read "no value" although the transient ran.
@@ -181,7 +189,9 @@ the row stands in ``signoff/pending`` and the table says so.
      - serious
      - The logic bench wraps the RTL in a real-valued model of the analog core and checks the
        128-code means, and a reversed DAC select must fail it.
-     - Logic bench (not built yet, pending).
+     - Logic bench (``benches/logic/logic_tb.sv`` around ``model/houla_core.sv``, row logic_bench).
+       ``tests/test_logic.py`` applies a reversed DAC select to a copy of the control and requires
+       failures, and the planted overlapping-phases fault must fail the row.
    * - P4
      - A crossing kept as a corner of the main configuration would run every locked row there, the
        whole-macro runs among them.
@@ -195,7 +205,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - serious
      - Known-answer tests with unequal values in every order, and a missing, a crashed and a garbled
        run that must fail.
-     - ``tests/test_agree.py``. The SNDR routine's tests come with the model (not built yet).
+     - ``tests/test_agree.py`` for the agree bench, ``tests/test_model.py`` for the SNDR routine (a sine
+       in known noise to 0.5 dB, a known harmonic, noise above the band left out).
    * - D1
      - On the extracted OTA the stability bench found no device: extracted devices are renumbered,
        so the tail current and saturation margins read by device name stopped the run.

@@ -60,7 +60,49 @@ def test_labels():
     assert [agree.label(v) for v in agree.FRACTIONS] == ["p00", "p05", "m05"]
 
 
-def run_agree(tmp_path, mode, offsets="0,0,0"):
+# Stand-in model: mean codes at 0, +0.5 and -0.5 from AGREE_MODEL, or a failed block bench.
+WRAPPER = r'''
+import os, sys
+sys.path.insert(0, {benches!r})
+import agree
+
+
+def model_means(header, netlist, run_dir, temp_c):
+    if os.environ["AGREE_MODEL"] == "fail":
+        raise RuntimeError("block bench failed")
+    return dict(zip(agree.FRACTIONS, map(float, os.environ["AGREE_MODEL"].split(","))))
+
+
+agree.model_means = model_means
+sys.exit(agree.main())
+'''
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.02, -0.06, 0.1])))
+def test_model_error_is_the_worst_in_every_order(order):
+    transistor = {0.0: 2.0, 0.5: 3.0, -0.5: 1.0}
+    model = {f: transistor[f] + shift for f, shift in zip(agree.FRACTIONS, order)}
+    # 0.1 of a code is 2.5 % of the four-code range
+    assert agree.model_error(model, transistor) == pytest.approx(2.5)
+    assert agree.model_error(transistor, model) == pytest.approx(2.5)
+
+
+def test_model_error_needs_every_input():
+    with pytest.raises(ValueError):
+        agree.model_error({0.0: 2.0, 0.5: 3.0}, {0.0: 2.0, 0.5: 3.0, -0.5: 1.0})
+    with pytest.raises(ValueError):
+        agree.model_error({0.0: 2.0, 0.5: 3.0, -0.5: 1.0}, {0.0: 2.0, 0.5: 3.0, 0.8: 1.0})
+
+
+def test_model_means_from_reset_follow_the_input(monkeypatch, tmp_path):
+    import model_blocks
+    monkeypatch.setattr(model_blocks, "measure", lambda header, netlist, run_dir: agree.houla.ideal_blocks())
+    means = agree.model_means("h", "n", tmp_path, 27.0)
+    for vin_frac in agree.FRACTIONS:
+        assert means[vin_frac] == pytest.approx(2 + 2 * vin_frac * 1.001, abs=2 / 128)
+
+
+def run_agree(tmp_path, mode, offsets="0,0,0", model="2,3,1"):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
@@ -70,9 +112,11 @@ def run_agree(tmp_path, mode, offsets="0,0,0"):
     (tmp_path / "netlist.spice").write_text("* netlist\n")
     env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "netlist.spice"),
-               SIGNOFF_VDD=str(VDD), AGREE_MODE=mode, AGREE_OFFSETS=offsets)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "agree.py")], env=env, cwd=ROOT,
-                          capture_output=True, text=True)
+               SIGNOFF_VDD=str(VDD), SIGNOFF_TEMP="27", AGREE_MODE=mode, AGREE_OFFSETS=offsets,
+               AGREE_MODEL=model)
+    wrapper = tmp_path / "agree_with_stub_model.py"
+    wrapper.write_text(WRAPPER.format(benches=str(ROOT / "benches")))
+    return subprocess.run([sys.executable, str(wrapper)], env=env, cwd=ROOT, capture_output=True, text=True)
 
 
 def test_command_prints_worst(tmp_path):
@@ -80,6 +124,14 @@ def test_command_prints_worst(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "transistor_error_fsr_pct = 1.5625" in result.stdout
     assert "mean_code_p05 = 2.93750" in result.stdout
+    # transistor means 2.015625, 2.9375, 1.03125 against the model's 2, 3 and 1
+    assert "model_error_fsr_pct = 1.5625" in result.stdout
+
+
+def test_command_fails_when_the_model_fails(tmp_path):
+    result = run_agree(tmp_path, "good", model="fail")
+    assert result.returncode != 0
+    assert "model_error_fsr_pct" not in result.stdout
 
 
 @pytest.mark.parametrize("mode", ["crash", "missing", "garbled"])

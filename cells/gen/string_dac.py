@@ -13,7 +13,7 @@ LENGTH_GROWTH = 0.247
 
 # MAIN STRING
 UNITS = 64
-MAIN_STRIPS = 3
+MAIN_STRIPS = 5  # five, not three, to bring the tap time constant under 10 ns at slow_hot
 MAIN_WIDTH = 5.73
 STRIP_LENGTH = 20.0
 
@@ -134,10 +134,11 @@ def emit():
     add("")
 
     add(f"* MAIN STRING")
-    add(f"* Three strips of w={MAIN_WIDTH} l={STRIP_LENGTH} a unit ({unit_ohm:.1f} ohm) keep the level sigma")
-    add("* under 1e-4 with heads. Units spanned by a sub-string are narrowed so that the pair in")
-    add("* parallel with its sub-string equals two plain units. Every strip has the same length, so")
-    add("* head and body keep the same share and the ratios hold over corners and temperature.")
+    add(f"* Five strips of w={MAIN_WIDTH} l={STRIP_LENGTH} a unit ({unit_ohm:.1f} ohm) keep the level")
+    add("* sigma under 1e-4 with heads and the tap time constant under 10 ns. Units spanned by a")
+    add("* sub-string are narrowed so that the pair in parallel with its sub-string equals two plain")
+    add("* units. Every strip has the same length, so head and body keep the same share and the ratios")
+    add("* hold over corners and temperature.")
     for unit in range(1, UNITS + 1):
         width = compensated_width if unit in spanned else MAIN_WIDTH
         low, high = main_node(unit - 1), main_node(unit)

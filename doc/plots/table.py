@@ -1,0 +1,114 @@
+"""Writes the datasheet's performance table from a sign-off run's values.csv.
+
+    python3 doc/plots/table.py build/signoff/houla/spec/values.csv "CI run of <commit>"
+
+The table goes between the TABLE markers of doc/datasheet.md.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DATASHEET = ROOT / "doc" / "datasheet.md"
+CONFIGS = ("signoff/houla.limits.toml", "signoff/houla.toml")
+START, END = "<!-- TABLE -->", "<!-- END TABLE -->"
+
+# rows that print as one line, the worst of the group
+GROUPS = {
+    "string_level_": "String level sigma, each of +-t and +-t/2 at every trim code",
+    "string_half_": "String +t/2 against t/2 sigma at every trim code",
+    "comparator_offset_": "Comparator offset sigma, each of the four comparators",
+}
+
+
+def rows():
+    found = []
+    for name in CONFIGS:
+        found.extend(tomllib.loads((ROOT / name).read_text()).get("spec", []))
+    return found
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model, block figures from transistors (OTA extracted)"
+    if bench == "agree":
+        return "model against transistors (OTA extracted)"
+    if bench == "logic":
+        return "RTL (Icarus)"
+    if bench == "flow":
+        return "routed netlist (OpenROAD)"
+    if bench in ("string", "offset", "caps", "comparator"):
+        return "schematic"
+    return "transistors, OTA extracted"
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']} {unit}".strip()
+    return f"at most {row['max']} {unit}".strip()
+
+
+def worst(row, values):
+    """The value nearest its limit, and where it was taken."""
+    def margin(item):
+        value = item[0]
+        sides = []
+        if "min" in row:
+            sides.append(value - row["min"])
+        if "max" in row:
+            sides.append(row["max"] - value)
+        return min(sides)
+    return min(values, key=margin)
+
+
+def table(values_csv, run):
+    values = {}
+    with open(values_csv) as handle:
+        for entry in csv.DictReader(handle):
+            values.setdefault(entry["row"], []).append((float(entry["value"]), entry["where"]))
+
+    lines = [f"Every figure is the worst over the corners and samples of its row, from the {run}.", "",
+             "| Row | Limit | Worst | Where | Source |", "|---|---|---|---|---|"]
+    done = set()
+    for row in rows():
+        name = row["name"]
+        group = next((prefix for prefix in GROUPS if name.startswith(prefix)), None)
+        if group:
+            if group in done:
+                continue
+            done.add(group)
+            members = [r for r in rows() if r["name"].startswith(group)]
+            found = [item for r in members for item in values.get(r["name"], [])]
+            if len(found) < len(members):
+                raise SystemExit(f"rows of {group}* lack figures in {values_csv}")
+            about, reference = GROUPS[group], members[0]
+        else:
+            if name not in values:
+                raise SystemExit(f"row {name} has no figure in {values_csv}")
+            found, about, reference = values[name], row.get("about", name), row
+        value, where = worst(reference, found)
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {about}{stretch} | {limit(reference)} | {value:.4g} | {where} | {source(reference)} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    text = DATASHEET.read_text()
+    pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"{DATASHEET} has no {START} ... {END} section")
+    generated = f"{START}\n{table(sys.argv[1], sys.argv[2])}\n{END}"
+    DATASHEET.write_text(pattern.sub(lambda _: generated, text))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "trim"))
+import houla  # noqa: E402
+import procedure  # noqa: E402
+
+
+def blocks_with_gain_error(own_error_pct):
+    """Nominal blocks at 85 C with Cin1 scaled, so that the part's own gain error is known."""
+    blocks = houla.ideal_blocks(temp_c=85.0)
+    blocks["caps_f"]["cin1"] *= 1 + own_error_pct / 100
+    return blocks
+
+
+class StuckPin(procedure.ModelPart):
+    """A part whose trim pin `pin` reads `level` whatever the tester drives."""
+
+    def __init__(self, modulator, pin, level):
+        super().__init__(modulator)
+        self.pin, self.level = pin, level
+
+    def set_trim(self, code):
+        applied = (code & ~(1 << self.pin)) | (self.level << self.pin)
+        self.modulator.set_trim(applied)
+
+
+def part(own_error_pct, seed=1, stuck=None):
+    modulator = houla.Modulator(blocks_with_gain_error(own_error_pct), seed=seed)
+    if stuck is None:
+        return procedure.ModelPart(modulator)
+    return StuckPin(modulator, *stuck)
+
+
+def true_error_pct(own_error_pct, code):
+    return 100 * ((1 + own_error_pct / 100) * (1 + houla.trim_gain(code)) - 1)
+
+
+# ESTIMATOR
+@pytest.mark.parametrize("own", [0.6, -0.9])
+def test_gain_estimate_known_answer(own):
+    for code in (0, 8, 15):
+        found = procedure.gain_error_pct(part(own), code)
+        assert found == pytest.approx(true_error_pct(own, code), abs=0.08)
+
+
+def test_estimate_waits_before_it_averages():
+    assert procedure.WAIT_SAMPLES == 64 and procedure.AVERAGE_CODES == 1024
+
+
+class ShortPart(procedure.ModelPart):
+    def convert(self, fraction, count):
+        return super().convert(fraction, count)[:-1]
+
+
+def test_estimate_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        procedure.gain_error_pct(ShortPart(houla.Modulator(houla.ideal_blocks())), 8)
+
+
+@pytest.mark.parametrize("own, code", [(-1.0, 13), (1.2, 2), (-0.45, 10), (0.45, 5), (0.05, 7), (-0.05, 8)])
+def test_nearest_code(own, code):
+    assert procedure.nearest_code(own) == code
+
+
+# GOOD PARTS
+@pytest.mark.parametrize("own", [0.0, -1.0, 1.2, 0.35])
+def test_good_part_passes(own):
+    result = procedure.trim(part(own))
+    assert result.accepted, result.reason
+    assert abs(result.span_pct - procedure.SPAN_PCT) < procedure.SPAN_TOLERANCE_PCT
+    # half a step plus the estimator's scatter
+    assert abs(true_error_pct(own, result.code)) <= 0.16
+    assert abs(result.error_trimmed_pct) <= procedure.LIMIT_PCT
+
+
+@pytest.mark.parametrize("own", [-2.0, 2.3])
+def test_good_part_outside_the_trim_range_is_rejected(own):
+    result = procedure.trim(part(own))
+    assert not result.accepted
+    assert "trimmed gain error" in result.reason
+
+
+# STUCK PINS
+@pytest.mark.parametrize("pin", range(4))
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_pin_is_rejected(pin, level):
+    result = procedure.trim(part(-0.5, stuck=(pin, level)))
+    assert not result.accepted
+    assert "span" in result.reason
+    assert result.span_pct == pytest.approx(procedure.SPAN_PCT - 0.2 * 2 ** pin, abs=0.08)
+
+
+def test_stuck_pin_case_of_the_second_review():
+    # TRIM[3] low and -0.5 % of its own: code 8 reads code 0, and the old check let it ship at -0.6 %
+    result = procedure.trim(part(-0.5, stuck=(3, 0)))
+    assert not result.accepted
+    assert result.error_untrimmed_pct == pytest.approx(-2.0, abs=0.1)

@@ -11,15 +11,17 @@ make convert      # typical burst conversion at +-80 % of full scale, prints the
 make test         # pytest, then signoff run on signoff/houla.toml and signoff/ota.toml
 ```
 
-`make layout` draws the OTA core into build/gds/ota.gds (Magic, headless), and `make crossings` runs
+`make layout` draws the OTA core into build/gds/ota.gds (Magic, headless), `make crossings` runs
 the block benches at the crossings of the specification's ranges (signoff/crossings.toml, outside
-CI, results in doc/crossings.md).
+CI, results in doc/crossings.md), and `make plots` redraws the datasheet's plots after `make test`.
 
 `signoff` is a tool this project needs: it is installed on the build machine and judges every row.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the
 pending list (`signoff/pending`), which CI prints. Both commands first build the control's Icarus
 image and its netlist on kit cells (`make logic`) and the OTA's GDS (`make layout`), and need
-ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout.
+ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD with the kit's stock flow
+(ORFS in $FLOW_HOME). The model's tests compare against pydsm, the Python port of the Delta-Sigma
+Toolbox, which builds against OpenBLAS (apt package libopenblas-dev); `.ci/run` installs both.
 
 ## Block diagram
 
@@ -44,6 +46,10 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 | Conversion control | rtl/ctrl.sv |
 | Control in the long runs (Icarus through d_cosim) | top/ctrl_cosim.spice |
 | Control on kit-cell transistors (Yosys, built by `make logic`) | logic/synth.ys, logic/cell_netlist.py |
+| Behavioural model of the modulator | model/houla.py |
+| Real-valued core for digital simulation | model/houla_core.sv |
+| Production gain trim | trim/procedure.py, described in doc/trim_procedure.md |
+| Control through the stock OpenROAD flow (sky130hd) | flow/ctrl.sh, flow/config.mk, flow/ctrl.sdc |
 
 ## Results
 
@@ -144,6 +150,9 @@ contact fault). On a 2-core machine it would need over 3 hours.
 
 ## Documents
 
+- doc/datasheet.md: pins, operating conditions, the wake sequence, the trim in short and every row
+  with its worst figure.
+- doc/trim_procedure.md: the production gain trim as the tester runs it.
 - doc/design_review.rst: the review table of the plan and of the first circuits, with the bench or
   run that covers each case.
 - doc/design_notes.md: design failures met, with cause and fix.

@@ -19,10 +19,10 @@ specification's row of the same name.
 ## Run
 
 All figures below come from one run of `make crossings` (`signoff run -j 3 signoff/crossings.toml`)
-on 2026-12-22, after the comparator gained its sampling switches (Design notes, N4). The OTA is its
+on 2026-12-23, after the main string went to five strips a unit (Design notes, N5). The OTA is its
 extracted layout (Magic, capacitance only, from `layout/ota.tcl`), and every other block is its
-schematic. The run took 3 min 31 s on three cores and 573 s of CPU time. Its last line was
-"SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec", with 14 of 15 rows met.
+schematic. The run took 3 min 19 s on three cores and 541 s of CPU time. Its last line was
+"SIGNOFF PASS crossings: 2 passed", with all 15 rows met.
 
 ## Results
 
@@ -30,18 +30,18 @@ A value in bold misses its limit.
 
 | Row | Limit | Unit | slow_cold_typical_rc | fast_hot_low_supply | slow_devices_low_rc | fast_devices_high_rc |
 |---|---|---|---|---|---|---|
-| settling | at most 0.1 | % | 0.00062 | 0.00022 | 0.0046 | 0.00080 |
+| settling | at most 0.1 | % | 0.00090 | 0.00010 | 0.0045 | 0.00009 |
 | pm_int1 | at least 55 | deg | 82.9 | 70.1 | 73.3 | 80.3 |
 | pm_int2 | at least 55 | deg | 90.1 | 80.0 | 83.1 | 92.7 |
 | pm_cmfb | at least 45 | deg | 78.3 | 74.8 | 75.6 | 79.1 |
 | ota_sat_margin | at least 50 | mV | 166.5 | 220.7 | 173.8 | 215.1 |
 | ota_tail_current | 15 to 25 | uA | 18.57 | 20.10 | 19.73 | 20.19 |
 | settle_step_int1 | -510 to -490 | mV | -499.9 | -499.7 | -499.9 | -499.8 |
-| settle_step_int2 | -255 to -245 | mV | -246.4 | -246.8 | -246.2 | -247.7 |
-| wakeup | at most 6.25 | us | 3.27 | 3.17 | 3.31 | 3.15 |
-| string_levels | at most 100 | ppm | 17.3 | 2.9 | 15.6 | 5.1 |
-| string_half_levels | at most 100 | ppm | 17.3 | 4.1 | 15.7 | 5.5 |
-| string_tap_tau | at most 10 | ns | 9.40 | 7.37 | 7.35 | **11.63** |
+| settle_step_int2 | -255 to -245 | mV | -246.5 | -246.7 | -246.2 | -247.4 |
+| wakeup | at most 6.25 | us | 3.29 | 3.12 | 3.28 | 3.11 |
+| string_levels | at most 100 | ppm | 10.4 | 3.1 | 9.4 | 3.1 |
+| string_half_levels | at most 100 | ppm | 11.0 | 3.3 | 10.0 | 3.9 |
+| string_tap_tau | at most 10 | ns | 7.09 | 5.52 | 5.55 | 8.54 |
 | string_cut | at most 20 | ohm | 17.4 | 14.4 | 16.2 | 12.0 |
 | comparator_decide | at most 20 | ns | 1.27 | 0.74 | 1.07 | 0.65 |
 | comparator_kickback | at most 5 | mV | 0.64 | 1.54 | 0.86 | 1.45 |
@@ -56,16 +56,11 @@ integrator 1 phase margin at fast_hot_low_supply from 74.7 to 71.7 deg, and wake
 to 3.2 to 3.3 us. The comparator's hold capacitors then added load on the OTA outputs, and that
 margin fell to 70.1 deg.
 
-## Misses
+## Earlier misses
 
-string_tap_tau misses at fast_devices_high_rc (11.6 ns), as it does at the locked slow corners. The
-time constant follows the resistor and capacitor corner and hardly moves with the devices. With low
-passives ss and ff devices both read 7.4 ns, typical passives give 9.4 ns, and high passives give
-11.6 ns with ff devices at 27 C. The string bench at the locked slow corners, also with high
-passives, gave 11.8 and 12.6 ns with ss devices (Design notes, N5, schematic). The main string's
-resistance at the +-t/2 taps and the poly capacitance of the strings set it, so faster switches will
-not close it. A lower string resistance (about 60 % more string current) or less poly area on the
-strings would.
+The run before, with three strips a unit, missed string_tap_tau at fast_devices_high_rc (11.63 ns). The
+time constant follows the resistor and capacitor corner and hardly moves with the devices, so five
+strips a unit, with a lower resistance at the +-t/2 taps, closed it (Design notes, N5).
 
 ## Not run
 

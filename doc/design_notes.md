@@ -63,10 +63,13 @@ schematic simulations at the corner named.
 - Fix so far: low-Vt half-level switches and sub-string strips of 14 um instead of 30 um give 9.3 ns at
   tt, 7.3 ns at fast_hot, 11.8 ns at slow_cold and 12.6 ns at slow_hot (string bench). The level error
   rose to 28 ppm at slow_hot, inside 100 ppm.
-- Open: lower sub-string resistance traded the level error away (51 to 77 ppm) for 11.8 ns. About
-  60 % more string current (5 strips a unit, about 65 uW at tt) gives 9.4 ns at slow_hot, which is
-  over the string's 40 uW budget. The row stays pending. Even 17.7 ns settles to about 1e-7 in the
-  293 ns phase.
+- Second attempt: lower sub-string resistance traded the level error away (51 to 77 ppm) for 11.8 ns.
+- Third attempt, kept: five strips a unit instead of three (241.5 ohm a unit). The string draws
+  64.7 uA at tt against 38.9 uA before, and 58.6 uA at slow_cold against 35.2 uA. The string bench reads 6.9 ns at tt, 8.9 ns at
+  slow_cold, 9.4 ns at slow_hot and 5.4 ns at fast_hot, and 8.5 ns at the fast_devices_high_rc
+  crossing (`signoff sim` of the string bench at each, schematic). The worst level error fell to
+  17.0 ppm (slow_hot). The string now spends about 26 uW more at tt, over its 40 uW budget line but
+  well inside the 600 uW of the specification.
 
 ## N6. String cut switches at slow_cold
 - Seen: 21.8 ohm in total at slow_cold against 20 ohm.
@@ -175,3 +178,41 @@ schematic simulations at the corner named.
 - Fix so far: the convert and agree benches allow 90 min. Each run is still far over the 10 min of
   CPU that the plan allows, and a 2-core machine would need over 3 hours of CI (394 min of CPU).
   Making the long decks cheaper without touching the circuit is the next step.
+
+## N19. Trim span scaled by the part's own gain error
+- Seen in the trim procedure's tests on the model: a good part with -2.0 % of its own error read a
+  span of 2.899 % between codes 0 and 15 and was rejected as a stuck pin, where it should have been
+  rejected as out of range.
+- Cause: the span was the plain difference of the two gain errors, which scales with the part's own
+  gain (2.94 % at -2 %), and the estimator's scatter took the rest of the 0.1 % tolerance.
+- Fix: the span is divided by the mean gain of the two codes, so a part with good pins reads 3.0 %
+  whatever its own error. Over 30 noise seeds of the nominal part it reads 2.960 to 3.022 %
+  (model, run outside CI).
+
+## N20. Loop gain of two fixture copies under mismatch
+- Seen in the model's block bench at slow_hot, mismatch sample 2: the integrator 2 unity-gain
+  frequency read 9.24 MHz with the voltage and current injections on two copies of the loop fixture,
+  against 10.55 MHz from one copy.
+- Cause: with mismatch each copy of the fixture is a different OTA, so the two halves of the
+  injection do not describe one loop.
+- Fix: one fixture for each integrator, run twice in AC with each source on in turn. The stability
+  bench keeps its two copies, because it runs nominal devices only, and its tt and slow_hot unity-gain
+  frequencies agree with the model bench's within 0.04 %.
+
+## N21. Slew read on the switch spikes
+- Seen in the model's block bench: the largest slope of the OTA output during a full-scale step was
+  3.8e8 to 7.5e8 V/s, about ten times what the OTA's tail current can drive into its Miller capacitors.
+- Cause: charge sharing through the phase switches as they close moves the outputs within about 2 ns.
+- Fix: the slope is taken from the point farthest from the final value, within the first 10 ns after
+  the spike, which gives 3.4e7 to 4.9e7 V/s over the corners against 2 I_tail / Cc = 4e7 V/s.
+
+## N22. Operating point of the loop fixture
+- Seen in the model's block bench: at ngspice's default tolerances the loop fixture's operating point
+  stopped 0.3 mV off, which moved the unity-gain frequency by 0.4 %.
+- Fix: reltol = 1e-6 in that deck alone. The string levels move by under 1e-11 V with it, so the string
+  deck keeps the defaults.
+
+## N23. The flow's clock period
+- Seen while setting up the OpenROAD flow: the stock flow reads the clock period of the SDC for
+  synthesis as picoseconds, so 97.656 ns would have been taken as 97.656 ps.
+- Fix: ABC_CLOCK_PERIOD_IN_PS = 97656 in flow/config.mk.
