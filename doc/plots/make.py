@@ -137,8 +137,8 @@ def gain_trim():
         picked = [row for row in rows if row["row"] == name]
         if not picked:
             raise SystemExit(f"no {name} figures in {values}")
-        axes.plot([row["where"] for row in picked], [float(row["value"]) for row in picked], marker,
-                  label=name.replace("_", " "))
+        axes.plot([row["where"].replace(" sample ", " s") for row in picked], [float(row["value"]) for row in picked],
+                  marker, label=name.replace("_", " "))
     axes.axhline(0.25, color="grey", linestyle="--", linewidth=0.8)
     axes.set_ylabel("gain error magnitude (%)")
     axes.set_title("Model with fixed-seed mismatch, every corner and seed (CI run)")

@@ -18,9 +18,9 @@ START, END = "<!-- TABLE -->", "<!-- END TABLE -->"
 
 # rows that print as one line, the worst of the group
 GROUPS = {
-    "string_level_": "String level sigma, each of +-t and +-t/2 at every trim code",
-    "string_half_": "String +t/2 against t/2 sigma at every trim code",
-    "comparator_offset_": "Comparator offset sigma, each of the four comparators",
+    r"string_level_(tp|hp|hn|tn)_\d+": "String level sigma, each of +-t and +-t/2 at every trim code (20 samples)",
+    r"string_half_\d+": "String +t/2 against t/2 sigma at every trim code (20 samples)",
+    r"comparator_offset_\d": "Comparator offset sigma, each of the four comparators (20 samples)",
 }
 
 
@@ -36,7 +36,9 @@ def source(row):
     if bench == "model":
         return "model, block figures from transistors (OTA extracted)"
     if bench == "agree":
-        return "model against transistors (OTA extracted)"
+        if row["figure"] == "agree.model_error_fsr_pct":
+            return "model against transistors (OTA extracted)"
+        return "transistors, OTA extracted"
     if bench == "logic":
         return "RTL (Icarus)"
     if bench == "flow":
@@ -49,10 +51,10 @@ def source(row):
 def limit(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']} {unit}".strip()
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     if "min" in row:
-        return f"at least {row['min']} {unit}".strip()
-    return f"at most {row['max']} {unit}".strip()
+        return f"at least {row['min']:g} {unit}".strip()
+    return f"at most {row['max']:g} {unit}".strip()
 
 
 def worst(row, values):
@@ -79,12 +81,12 @@ def table(values_csv, run):
     done = set()
     for row in rows():
         name = row["name"]
-        group = next((prefix for prefix in GROUPS if name.startswith(prefix)), None)
+        group = next((pattern for pattern in GROUPS if re.fullmatch(pattern, name)), None)
         if group:
             if group in done:
                 continue
             done.add(group)
-            members = [r for r in rows() if r["name"].startswith(group)]
+            members = [r for r in rows() if re.fullmatch(group, r["name"])]
             found = [item for r in members for item in values.get(r["name"], [])]
             if len(found) < len(members):
                 raise SystemExit(f"rows of {group}* lack figures in {values_csv}")
@@ -92,9 +94,9 @@ def table(values_csv, run):
         else:
             if name not in values:
                 raise SystemExit(f"row {name} has no figure in {values_csv}")
-            found, about, reference = values[name], row.get("about", name), row
+            found, about, reference = values[name], row.get("about", name).split(". ")[0], row
         value, where = worst(reference, found)
-        stretch = " (stretch)" if row.get("stretch") else ""
+        stretch = " (stretch)" if row.get("stretch") and "stretch" not in about else ""
         lines.append(f"| {about}{stretch} | {limit(reference)} | {value:.4g} | {where} | {source(reference)} |")
     return "\n".join(lines)
 

@@ -53,41 +53,86 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 
 ## Results
 
-Every figure is the worst over every corner that its row names, with that corner, from the CI run of
-`.ci/run` on a clean clone of this revision (`signoff run signoff/houla.toml`). The OTA is simulated
-as its extracted layout (capacitance only) wherever it appears, and every other block as its
-schematic. The figures are nominal devices, without mismatch. No figure comes from the model yet.
+Every figure is the worst over every corner and mismatch sample that its row names, with that
+corner, from the CI run of `.ci/run` on a clean clone at commit 0fbac81 (`signoff run
+signoff/houla.toml`, whose last line was "SIGNOFF PASS houla", with 119 of 119 rows and 3 of 3
+planted faults). The OTA is simulated as its extracted layout (capacitance only) wherever it
+appears, and every other block as its schematic. The model rows run the behavioural model on block
+figures that the model bench simulates at the same corner and mismatch seed. The other rows are
+nominal devices. The datasheet lists every row, the mismatch rows among them.
 
-| Row | Worst figure | Limit | Margin |
-|---|---|---|---|
-| convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.039 % FSR (tt, both inputs) | 1 % FSR | 0.96 % FSR |
-| convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (tt) | 1 % FSR | 0.80 % FSR |
-| settling, 250 ns after a full-scale step | 0.00093 % (slow_hot) | 0.1 % | over 100 times |
-| pm_int1 | 69.9 deg (fast_hot) | 55 deg | 14.9 deg |
-| pm_int2 | 80.9 deg (fast_hot) | 55 deg | 25.9 deg |
-| pm_cmfb | 74.8 deg (fast_hot) | 45 deg | 29.8 deg |
-| wakeup | 3.28 us (fast_hot) | 6.25 us | 2.97 us |
-| active_power | 346.6 uW (tt) | 600 uW | 253 uW |
-| pd_current | 1.05 uA (fast_hot) | 2 uA | 0.95 uA |
-| ota_dc_gain (OTA alone, signoff/ota.toml) | 64.8 dB (slow_hot) | at least 60 dB | 4.8 dB |
-| ota_sat_margin (project) | 166 mV (slow_cold) | at least 50 mV | 116 mV |
-| ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | 15 to 25 uA | 3.6 uA |
-| settle_step_int1 (project) | -499.7 mV (slow_hot) | -500 mV within 2 % | 1.9 % |
-| settle_step_int2 (project) | -246.6 mV (fast_hot) | -250 mV within 2 % | 0.6 % |
-| string_levels (project) | 28.1 ppm (slow_hot) | 100 ppm | 72 ppm |
-| string_half_levels (project) | 28.4 ppm (slow_hot) | 100 ppm | 72 ppm |
-| string_tap_tau (project) | 12.6 ns (slow_hot), unmet | 10 ns | -2.6 ns |
-| string_cut (project) | 17.4 ohm (slow_cold) | 20 ohm | 2.6 ohm |
-| comparator_decide (project) | 1.27 ns (slow_cold) | 20 ns | 18.7 ns |
-| comparator_kickback (project) | 1.81 mV (fast_hot) | 5 mV | 3.2 mV |
-| comparator_threshold_step (project) | 19.72 mV (fast_hot) | 20 mV within 0.5 mV | 0.22 mV |
+| Row | Worst figure | Source | Limit | Margin |
+|---|---|---|---|---|
+| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.3 dB (fast_hot, sample 4) | model | at least 72 dB | 5.3 dB |
+| sndr_stretch | 77.3 dB (fast_hot), missed at slow_hot and fast_hot | model | at least 78 dB | -0.7 dB |
+| gain_error_trimmed | 0.110 % (slow_cold, sample 2) | model | 0.25 % | 0.14 % |
+| gain_error_untrimmed (stretch) | 0.302 % (fast_hot, sample 2) | model | 1 % | 0.70 % |
+| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (slow_hot and fast_hot) | model and transistors | 1 % FSR | 0.80 % FSR |
+| convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (tt, slow_hot, fast_hot) | transistors | 1 % FSR | 0.80 % FSR |
+| convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.234 % FSR (tt, both inputs) | transistors | 1 % FSR | 0.77 % FSR |
+| settling, 250 ns after a full-scale step | 0.00096 % (slow_hot) | transistors | 0.1 % | over 100 times |
+| pm_int1 | 69.9 deg (fast_hot) | transistors | 55 deg | 14.9 deg |
+| pm_int2 | 80.9 deg (fast_hot) | transistors | 55 deg | 25.9 deg |
+| pm_cmfb | 74.8 deg (fast_hot) | transistors | 45 deg | 29.8 deg |
+| wakeup | 3.27 us (fast_hot) | transistors | 6.25 us | 2.98 us |
+| active_power | 372.4 uW (tt) | transistors | 600 uW | 228 uW |
+| pd_current | 1.05 uA (fast_hot) | transistors | 2 uA | 0.95 uA |
+| logic_bench, failed checks | 0 | RTL in Icarus | 0 | |
+| logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | |
+| flow_slack_slow (ss, 100 C, 1.60 V, 5 % derate) | 0.432 ns (hold) | routed netlist | at least 0 | 0.432 ns |
+| flow_slack_fast (ff, -40 C, 1.95 V, 5 % derate) | 0.173 ns (hold) | routed netlist | at least 0 | 0.173 ns |
+| flow_violations, routing DRC and antenna | 0 | routed netlist | 0 | |
+| ota_dc_gain (OTA alone, signoff/ota.toml) | 64.8 dB (slow_hot) | transistors | at least 60 dB | 4.8 dB |
+| ota_sat_margin (project) | 166 mV (slow_cold) | transistors | at least 50 mV | 116 mV |
+| ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | transistors | 15 to 25 uA | 3.6 uA |
+| settle_step_int1 (project) | -499.8 mV (slow_hot) | transistors | -500 mV within 2 % | 1.95 % |
+| settle_step_int2 (project) | -246.4 mV (fast_hot) | transistors | -250 mV within 2 % | 0.6 % |
+| string_levels (project) | 17.0 ppm (slow_hot) | schematic | 100 ppm | 83 ppm |
+| string_half_levels (project) | 18.3 ppm (slow_hot) | schematic | 100 ppm | 82 ppm |
+| string_tap_tau (project) | 9.42 ns (slow_hot) | schematic | 10 ns | 0.58 ns |
+| string_cut (project) | 17.4 ohm (slow_cold) | schematic | 20 ohm | 2.6 ohm |
+| comparator_decide (project) | 1.27 ns (slow_cold) | schematic | 20 ns | 18.7 ns |
+| comparator_kickback (project) | 1.81 mV (fast_hot) | schematic | 5 mV | 3.2 mV |
+| comparator_threshold_step (project) | 19.72 mV (fast_hot) | schematic | 20 mV within 0.5 mV | 0.22 mV |
+| trim_rejects (project), good parts rejected by the trim | 0 of 20 | model | 0 | |
+
+The planted faults were each caught in that run: the Miller capacitors at a tenth turn pm_int1 to
+23.2 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
+sub-string one unit low on the main string takes the SNDR to 49.0 to 52.5 dB in all 20 model runs.
 
 The settle bench's x2 step is 1.4 % short of -250 mV on the extracted OTA, against 0.2 % on its
-schematic (Design notes, N16). The stability bench reads a DC gain of at least 64.8 dB (slow_hot) and a
-supply current of 143 to 161 uA for the OTA. Wake-up is set by the output common mode at every corner, the
-bias current being within 1 % after 0.41 us. The model rows (sndr, gain_error_trimmed, agreement),
-the logic rows and the flow rows have no figure yet, and stand with string_tap_tau in
-`signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md.
+schematic (Design notes, N16). The SNDR meets the stretch goal of 78 dB at tt and slow_cold but not
+at the hot corners, where the OTA's estimated noise is largest. The main string went from three to
+five strips a unit in this revision, which brought string_tap_tau under 10 ns at every corner and
+raised the active power from 346.6 to 372.4 uW (Design notes, N5). The crossings of the
+specification's ranges are in doc/crossings.md.
+
+## Model and trim
+
+The behavioural model (model/houla.py, numpy only) runs the loop's difference equations with the
+capacitors, DAC levels at every trim code, comparator thresholds and offsets, OTA loop gains,
+unity-gain frequencies and slew rate that the model bench simulates at the corner and seed of each
+run (benches/model_blocks.py). Each phase settles as a single pole with slew limiting, starting from
+the other integrator's state, and a finite loop gain makes each integrator leak. kT/C noise of Cin1
+and Cdac1 and the OTA's noise are added as seeded Gaussian samples. The OTA part is an estimate from
+`.noise`, because ngspice's devices are silent in transient.
+
+The model bench then runs the production trim (trim/procedure.py, doc/trim_procedure.md) on the
+model, a 65,536-point spectrum at the trimmed code, and long gain estimates at codes 8 and the
+trimmed code. The agree bench runs the model with its corner's nominal block figures, without noise,
+against its three whole-macro runs. The ideal loop gives 84.7 dB SQNR at -6 dBFS against 84.5 dB
+from pydsm's simulateDSM on the same NTF (tests/test_model.py).
+
+## Control logic
+
+The control (rtl/ctrl.sv) is checked by a self-checking testbench in Icarus around a real-valued
+model of the analog core (model/houla_core.sv), which is also the macro's behavioural view for
+digital simulation. It checks the slot table on both clock edges, the wake sequence, the encoder over
+all 16 comparator words, the trim decode, five 128-code conversions against an ideal loop, PD during a
+conversion and a stopped clock (about 134,000 checks). A separate reset test counts outputs left X or Z
+after power-up and reset. flow/ctrl.sh runs the kit's stock OpenROAD flow (sky130hd) and times the
+routed netlist at the slow and fast Liberty corners with its extracted parasitics and a 5 % derate.
+The design has 100 cells (1,164 um2) on a 70 um square die.
 
 ## OTA layout
 
@@ -107,7 +152,7 @@ bench that holds the OTA simulate its extracted netlist (capacitance only).
 
 The blocks that must match have project rows with fixed-seed mismatch samples at typical and at the
 worst corner found for each. Every figure below is a schematic figure from the same CI run as the
-results above, and the benches print every per-sample value that the model will read.
+results above. The model bench draws its own mismatch of the same blocks at each of its seeds.
 
 | Rows | Samples | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -115,8 +160,8 @@ results above, and the benches print every per-sample value that the model will 
 | cap_cin1_cdac1, Cin1/Cdac1 sigma, each side (caps bench) | 30 | 667 ppm | 215 and 290 ppm | 218 and 295 ppm (fast_hot) |
 | cap_cin1_cf1, Cin1/Cf1 sigma, each side | 30 | 3333 ppm | 207 and 198 ppm | 210 and 202 ppm (fast_hot) |
 | cap_c2d_cf2, C2d/Cf2 sigma, each side | 30 | 3333 ppm | 644 and 731 ppm | 655 and 743 ppm (fast_hot) |
-| string_level, each of +-t and +-t/2 at every trim code (string bench) | 20 | 100 ppm | 10.9 to 37.7 ppm | 11.0 to 38.0 ppm (slow_cold) |
-| string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 37.0 to 41.7 ppm | 37.2 to 41.9 ppm (slow_cold) |
+| string_level, each of +-t and +-t/2 at every trim code (string bench) | 20 | 100 ppm | 8.3 to 29.2 ppm | 8.3 to 29.3 ppm (slow_cold) |
+| string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 22.7 to 25.2 ppm | 22.8 to 25.5 ppm (slow_cold) |
 
 The capacitor limits follow from the gain trim: at 667 ppm three sigma of Cin1/Cdac1 equal one 0.2 %
 trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. The comparator
@@ -143,10 +188,14 @@ capacitors and the OTA's extracted wiring raised the cost of a time point by abo
 run now takes 15 min of CPU, over the 10 min that the plan allows (Design notes, N18). The convert and
 agree benches allow 90 min.
 
-The whole of `.ci/run` on a clean clone took 47.8 min wall and 371 min of CPU on this 8-core
-machine. That is pytest, then `signoff run` on signoff/houla.toml (14 whole-macro runs, the
-mismatch samples and the planted Miller fault) and on signoff/ota.toml (layout checks and the planted
-contact fault). On a 2-core machine it would need over 3 hours.
+The whole of `.ci/run` on a clean clone at commit 0fbac81 took 56.8 min wall and 414 min of CPU on
+this 8-core machine. That is the package set-up, pytest, then `signoff run` on signoff/houla.toml
+(14 whole-macro runs, 20 model runs, the mismatch samples, the logic bench, the OpenROAD flow and
+the three planted faults, the string tap fault adding 20 more model runs) and on signoff/ota.toml
+(layout checks and the planted contact fault). The specification's rows took 2,940 s and the faults
+443 s of that run. One model run costs about 75 to 90 s of CPU in its block simulations and under 1 s
+in the model itself, and one flow run about 2 min of CPU. On a 2-core machine CI would need about
+3.5 hours. The CI aim of 30 minutes is not met, because the whole-macro runs set its length.
 
 ## Documents
 

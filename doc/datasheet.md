@@ -65,8 +65,81 @@ settling samples, picks the nearest code, and rejects a part whose remeasured er
 The table below is written by doc/plots/table.py from the values of the sign-off run that it names.
 
 <!-- TABLE -->
+Every figure is the worst over the corners and samples of its row, from the CI run of .ci/run on a clean clone at commit 0fbac81 (2026-12-23).
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| SNDR at -6 dBFS and 1 kHz, 10 kHz band (model, fixed-seed mismatch from transistor benches) | at least 72 dB | 77.32 | fast_hot sample 4 | model, block figures from transistors (OTA extracted) |
+| SNDR stretch goal (model, fixed-seed mismatch) | at least 78 dB | 77.32 | fast_hot sample 4 | model, block figures from transistors (OTA extracted) |
+| Gain error after the production trim, magnitude, % of full scale (model, fixed-seed mismatch) | at most 0.25 % | 0.1102 | slow_cold sample 2 | model, block figures from transistors (OTA extracted) |
+| Gain error before trim, magnitude, % of full scale, stretch goal (model, fixed-seed mismatch) | at most 1 % | 0.3022 | fast_hot sample 2 | model, block figures from transistors (OTA extracted) |
+| Model against transistors, mean of the first 128 codes from reset at 0 and +-50% of full scale, worst difference | at most 1 % FSR | 0.1953 | slow_hot | model against transistors (OTA extracted) |
+| Integrator settling error 250 ns after a full-scale step, worse of the two integrators (extracted OTA) | at most 0.1 % | 0.0009611 | slow_hot | transistors, OTA extracted |
+| OTA phase margin as integrator 1 (extracted OTA) | at least 55 deg | 69.87 | fast_hot | transistors, OTA extracted |
+| OTA phase margin as integrator 2 (extracted OTA) | at least 55 deg | 80.88 | fast_hot | transistors, OTA extracted |
+| Common-mode feedback loop phase margin, worse of the two integrator configurations | at least 45 deg | 74.82 | fast_hot | transistors, OTA extracted |
+| Power-down release to bias current within 1% and OTA output common mode within 5 mV (transistors) | at most 6.25 us | 3.271 | fast_hot | transistors, OTA extracted |
+| Active power, supply and reference together (transistors) | at most 600 uW | 372.4 | tt | transistors, OTA extracted |
+| Power-down current, supply and reference together, clock held (transistors) | at most 2 uA | 1.047 | fast_hot | transistors, OTA extracted |
+| Whole circuit from reset, mean of the first 128 codes against DC inputs of 0 and +-50% of full scale, worst magnitude (transistors) | at most 1 % FSR | 0.1953 | tt | transistors, OTA extracted |
+| Whole circuit from power-down release through its wake sequence, mean of the first 128 valid codes at the trim points of +-80% of full scale (transistors) | at most 1 % FSR | 0.2344 | tt vin_frac=-0.8 | transistors, OTA extracted |
+| Self-checking RTL testbench around the model of the analog core, failed checks | at most 0 | 0 | tt | RTL (Icarus) |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 | tt | RTL (Icarus) |
+| Worst setup or hold slack of the routed control logic, slow corner, 5% derate | at least 0 ns | 0.4315 | tt | routed netlist (OpenROAD) |
+| Worst setup or hold slack of the routed control logic, fast corner, 5% derate | at least 0 ns | 0.1732 | tt | routed netlist (OpenROAD) |
+| Routing DRC and antenna violations of the routed control logic | at most 0 | 0 | tt | routed netlist (OpenROAD) |
+| Worst DAC level against its ideal ratio over all 16 trim codes, ppm of full scale (schematic) | at most 100 ppm | 16.97 | slow_hot | schematic |
+| Worst +-t/2 level against t/2 over all 16 trim codes, ppm of full scale (schematic) | at most 100 ppm | 18.32 | slow_hot | schematic |
+| Largest DAC tap time constant with its switch and Cdac1 load (schematic) | at most 10 ns | 9.424 | slow_hot | schematic |
+| Power-down cut switches of the string in total (schematic) | at most 20 ohm | 17.42 | slow_cold | schematic |
+| Comparator decision after LATCH rises, 1 mV overdrive, worse sign (schematic) | at most 20 ns | 1.273 | slow_cold | schematic |
+| Peak kickback on a signal input through 5 kOhm and 0.3 pF (schematic) | at most 5 mV | 1.808 | fast_hot | schematic |
+| Smallest Vds - Vdsat over the OTA devices meant to be saturated, both integrator set-ups (extracted OTA, each margin from a copy of the device at its schematic size driven by the node voltages) | at least 50 mV | 166.5 | slow_cold | transistors, OTA extracted |
+| OTA tail current at the operating point of the loop fixture, 20 uA by design; a dead point reads zero (extracted OTA, from a copy of the tail device driven by its node voltages) | 15 to 25 uA | 18.57 | slow_cold | transistors, OTA extracted |
+| Integrator 1 step from reset for a full-scale input, -500 mV within 2 %, before the settling figure counts (extracted OTA) | -510 to -490 mV | -499.8 | slow_hot | transistors, OTA extracted |
+| Integrator 2 step from reset for a full-scale input, -250 mV within 2 %, before the settling figure counts (extracted OTA) | -255 to -245 mV | -246.4 | fast_hot | transistors, OTA extracted |
+| Offset of a comparator whose thresholds are set 20 mV apart through 5 kOhm with no capacitance, read by the binary search: kickback on the threshold pins shrinks it (schematic) | 19.5 to 20.5 mV | 19.72 | fast_hot | schematic |
+| Comparator offset sigma, each of the four comparators (20 samples) | at most 10 mV | 9.373 | slow_hot, sigma of 20 samples | schematic |
+| Cin1/Cdac1 (p side) against the drawn 15/16, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 667 ppm | 218.2 | fast_hot, sigma of 30 samples | schematic |
+| Cin1/Cdac1 (n side) against the drawn 15/16, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 667 ppm | 294.7 | fast_hot, sigma of 30 samples | schematic |
+| Cin1/Cf1 (p side) against the drawn 1/2, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 210.2 | fast_hot, sigma of 30 samples | schematic |
+| Cin1/Cf1 (n side) against the drawn 1/2, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 201.8 | fast_hot, sigma of 30 samples | schematic |
+| C2d/Cf2 (p side) against the drawn 1/4, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 654.9 | fast_hot, sigma of 30 samples | schematic |
+| C2d/Cf2 (n side) against the drawn 1/4, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 742.8 | fast_hot, sigma of 30 samples | schematic |
+| String level sigma, each of +-t and +-t/2 at every trim code (20 samples) | at most 100 ppm | 29.34 | slow_cold, sigma of 20 samples | schematic |
+| String +t/2 against t/2 sigma at every trim code (20 samples) | at most 100 ppm | 25.48 | slow_cold, sigma of 20 samples | schematic |
+| Parts that the production trim procedure rejects, on the model with fixed-seed mismatch from the block benches: a good part must pass | at most 0 | 0 | tt sample 1 | model, block figures from transistors (OTA extracted) |
 <!-- END TABLE -->
 
 ## Plots
 
-<!-- PLOTS -->
+The plots are drawn by doc/plots/make.py (`make plots`) from typical-corner runs of the benches with
+nominal devices, and from the values of the CI run above. The OTA layout is drawn by layout/plot.py.
+
+![Model spectrum](model_spectrum.png)
+
+The model's output spectrum at -6 dBFS (model bench at tt, nominal block figures, trim code 8).
+
+![Settling step](settling_step.png)
+
+Integrator outputs for a full-scale input from reset (settle bench at tt, OTA extracted). x1 steps
+by -500 mV in phase A and x2 by -250 mV in phase B, each with the OTA coming from the other
+integrator's state.
+
+![Loop gain](loop_gain.png)
+
+OTA loop gain in both integrator configurations (stability bench at tt, OTA extracted).
+
+![Wake-up](wakeup.png)
+
+Bias current and OTA output common mode after PD is released with RST held (wake bench at tt).
+
+![Gain error before and after trim](gain_trim.png)
+
+Gain error at code 8 and after the production trim, for every corner and mismatch seed of the model
+rows (CI run above).
+
+![OTA layout](ota_layout.png)
+
+The OTA core with its SC CMFB and sharing switches, 15,561 um2 (Magic, from the kit's device
+generators).

@@ -166,6 +166,8 @@ schematic simulations at the corner named.
 - Fix: none needed for the budget, which is a sigma of 100 ppm: every tap at every trim code is held
   by a sigma row (largest 42 ppm). Holding the worst of every sample under 100 ppm would need the
   +-t/2 sigma about a third lower, through wider main-string strips.
+- Later: with five strips a unit (N5) the largest sigma over the 80 rows is 29.3 ppm (CI run at
+  commit 0fbac81, schematic). The worst level of each sample was not reread.
 
 ## N18. Whole-macro run time after the sampled comparator
 - Seen in the first CI run after the change: the three agree runs at tt took 47.6 min wall and the convert run at tt 45 min, with
@@ -178,6 +180,8 @@ schematic simulations at the corner named.
 - Fix so far: the convert and agree benches allow 90 min. Each run is still far over the 10 min of
   CPU that the plan allows, and a 2-core machine would need over 3 hours of CI (394 min of CPU).
   Making the long decks cheaper without touching the circuit is the next step.
+- Later: with the model, logic and flow benches added, the whole of CI took 56.8 min wall and 414 min
+  of CPU on a clean clone at commit 0fbac81.
 
 ## N19. Trim span scaled by the part's own gain error
 - Seen in the trim procedure's tests on the model: a good part with -2.0 % of its own error read a
