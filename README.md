@@ -134,6 +134,12 @@ after power-up and reset. flow/ctrl.sh runs the kit's stock OpenROAD flow (sky13
 routed netlist at the slow and fast Liberty corners with its extracted parasitics and a 5 % derate.
 The design has 100 cells (1,164 um2) on a 70 um square die.
 
+## Release check
+
+`signoff run --release` was run once on each configuration, in the CI clone at commit 0fbac81 after
+CI had passed. Both gave SIGNOFF PASS with the release bars on (report.json, release true): houla in
+60.8 min wall and 441 min of CPU, with 119 of 119 rows and 3 of 3 faults, and ota in 9 s.
+
 ## OTA layout
 
 ![OTA layout](doc/ota_layout.png)
