@@ -23,14 +23,8 @@ NOISE_SEED_BASE = 7000
 
 
 def long_gain_error_pct(modulator, code):
-    """Gain error at a trim code from 65536 codes at each of +-80 % of full scale."""
-    modulator.set_trim(code)
-    modulator.reset()
-    means = []
-    for fraction in (procedure.TRIM_INPUT, -procedure.TRIM_INPUT):
-        codes = modulator.run(np.full(procedure.WAIT_SAMPLES + LONG_CODES, fraction * procedure.FULL_SCALE_V))
-        means.append(houla.levels_of(codes[procedure.WAIT_SAMPLES:]).mean())
-    return 100 * ((means[0] - means[1]) / (2 * procedure.TRIM_INPUT) - 1)
+    """Gain error at a trim code from 65536 codes at each of +-80 % of full scale, from reset."""
+    return procedure.gain_error_pct(procedure.ModelPart(modulator), code, average=LONG_CODES)
 
 
 def spectrum_codes(modulator, code):
@@ -56,7 +50,7 @@ def evaluate(blocks, seed):
         "trim_span_pct": result.span_pct,
         "trim_read_untrimmed_pct": result.error_untrimmed_pct,
         "trim_read_trimmed_pct": result.error_trimmed_pct,
-        "noise_inband_v2": houla.sampled_noise_v2(houla.check_blocks(blocks)) / houla.OSR,
+        "noise_inband_v2": houla.sampled_noise_v2(modulator.blocks) / houla.OSR,
     }, result
 
 

@@ -42,14 +42,14 @@ class ModelPart:
         return self.modulator.run(np.full(count, fraction * FULL_SCALE_V))
 
 
-def gain_error_pct(part, code):
-    """Gain error at a trim code from the means of 1024 codes at +80 % and -80 % of full scale."""
+def gain_error_pct(part, code, average=AVERAGE_CODES):
+    """Gain error at a trim code from the means of `average` codes at +80 % and -80 % of full scale."""
     part.set_trim(code)
     means = []
     for fraction in (TRIM_INPUT, -TRIM_INPUT):
-        codes = part.convert(fraction, WAIT_SAMPLES + AVERAGE_CODES)
-        if len(codes) != WAIT_SAMPLES + AVERAGE_CODES:
-            raise ValueError(f"{len(codes)} codes returned, {WAIT_SAMPLES + AVERAGE_CODES} asked for")
+        codes = part.convert(fraction, WAIT_SAMPLES + average)
+        if len(codes) != WAIT_SAMPLES + average:
+            raise ValueError(f"{len(codes)} codes returned, {WAIT_SAMPLES + average} asked for")
         means.append(houla.levels_of(codes[WAIT_SAMPLES:]).mean())
     return 100 * ((means[0] - means[1]) / (2 * TRIM_INPUT) - 1)
 
