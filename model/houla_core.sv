@@ -8,7 +8,8 @@ module houla_core #(
     parameter real CF1   = 30.0,
     parameter real C2S   = 4.0,
     parameter real C2D   = 2.0,
-    parameter real CF2   = 8.0
+    parameter real CF2   = 8.0,
+    parameter real SLOT  = 48.828125  // ns, half a clock
 ) (
     input  logic        p1e,
     input  logic        p1,
@@ -77,6 +78,20 @@ module houla_core #(
         held_x1 = 0.0;
         corrupt = 1'b0;
     end
+
+    // RESET RELEASE
+    // RST opens the short across the output plates of Cf1 and Cf2. An OTA still on those plates drives
+    // them open loop as the short opens, so both phases must have been low for a slot.
+    realtime phases_low_since = 0.0;
+
+    always @(negedge p1 or negedge p2)
+        if (p1 === 1'b0 && p2 === 1'b0)
+            phases_low_since = $realtime;
+
+    always @(negedge rst)
+        if (rst === 1'b0 && (p1 !== 1'b0 || p2 !== 1'b0 || $realtime - phases_low_since < SLOT - 0.001))
+            violation($sformatf("RST fell %0.3f ns after the OTA left the integrators, P1 %b, P2 %b",
+                                $realtime - phases_low_since, p1, p2));
 
     // PHASE A
     // The summing plates open when P1E falls, so that edge fixes the charge on Cf1 and on C2s. Only a

@@ -81,6 +81,8 @@ module ctrl (
     // PHASE FLOPS
     // A phase that rises on a falling edge and falls on a rising edge is the AND of a negedge flop and a
     // posedge flop. Only one input of each AND moves at a time, so the output cannot glitch.
+    // In reset, P2 falls with P2E at the start of slot 15, so the OTA has left Cf2 a slot before RST
+    // opens the short across its output plates.
     logic p1e_neg, p1_neg, p2e_neg, p2_neg, latch_neg;
     logic p1_pos, p2_pos, latch_pos;
 
@@ -95,7 +97,7 @@ module ctrl (
             p1e_neg   <= active && in_window(odd_slot, 4'd1, 4'd6);
             p1_neg    <= active && in_window(odd_slot, 4'd1, 4'd8);
             p2e_neg   <= active && in_window(odd_slot, 4'd9, 4'd14);
-            p2_neg    <= active && in_window(odd_slot, 4'd9, 4'd0);
+            p2_neg    <= active && in_window(odd_slot, 4'd9, rst ? 4'd14 : 4'd0);
             latch_neg <= active && in_window(odd_slot, 4'd15, 4'd0);
         end
 

@@ -81,6 +81,14 @@ def test_overlapping_phases_fail(tmp_path):
     assert "phase B starts while phase A is on" in log
 
 
+def test_phase_b_on_cf2_at_reset_release_fails(tmp_path):
+    found = figures(run_bench(project_copy(tmp_path, "tests/cases/late_p2_in_reset.patch"), tmp_path))
+    assert found["failures"] > 0
+    log = (tmp_path / "run" / "logic_tb.log").read_text()
+    assert "P2 is 1 in slot 15 of sample 5, expected 0" in log
+    assert "after the OTA left the integrators" in log
+
+
 def test_unreset_output_counts_as_unknown(tmp_path):
     found = figures(run_bench(project_copy(tmp_path, "tests/cases/unreset_valid.patch"), tmp_path))
     assert found["unknown_outputs"] == 1
@@ -128,7 +136,7 @@ def test_core_model_known_answers(tmp_path):
     run = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert logic.read_count(run.stdout, "failures") == 0, run.stdout
-    assert run.stdout.count("houla_core ") == 4, run.stdout
+    assert run.stdout.count("houla_core ") == 5, run.stdout
 
 
 # COUNT PARSING

@@ -58,7 +58,7 @@ module core_tb;
         check(core.violations == 0, "violation flagged in reset");
 
         // one sample of the +0.5 V taken in reset, with the DAC at zero: x1 = 15/30 u, x2 = 4/8 x1
-        rst = 1'b0;
+        #50 rst = 1'b0;
         sel = 5'b00100;
         vin = 0.5;
         phase_a();
@@ -95,7 +95,7 @@ module core_tb;
         check(cmp === 4'bxxxx, $sformatf("comparators %b after an illegal SEL, expected unknown", cmp));
         rst = 1'b1;
         sel = 5'b00100;
-        #10 rst = 1'b0;
+        #50 rst = 1'b0;
         decide();
         check(cmp === 4'b0011 && core.x2 == 0.0, $sformatf("comparators %b after reset, expected 0011", cmp));
 
@@ -108,10 +108,17 @@ module core_tb;
         check(core.violations == earlier + 2, $sformatf("%0d illegal trim words flagged, expected 2",
                                                         core.violations - earlier));
 
-        // phase B starting inside phase A
+        // reset released 10 ns after phase B, with the OTA barely off Cf2
         rst = 1'b1;
         trim_onehot = 16'b1 << 8;
+        #50 earlier = core.violations;
+        phase_b();
         #10 rst = 1'b0;
+        #1 check(core.violations == earlier + 1, "reset release 10 ns after phase B not flagged");
+
+        // phase B starting inside phase A
+        rst = 1'b1;
+        #50 rst = 1'b0;
         earlier = core.violations;
         #10 p1 = 1'b1;
         #10 p2 = 1'b1;

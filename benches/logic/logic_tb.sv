@@ -73,7 +73,7 @@ module logic_tb;
         check_level(p1e, slot >= 1 && slot <= 6, "P1E", sample, slot);
         check_level(p1, slot >= 1 && slot <= 7, "P1", sample, slot);
         check_level(p2e, slot >= 9 && slot <= 14, "P2E", sample, slot);
-        check_level(p2, slot >= 9 && slot <= 15, "P2", sample, slot);
+        check_level(p2, slot >= 9 && (slot <= 14 || slot == 15 && sample >= RESET_SAMPLES), "P2", sample, slot);
         check_level(latch, slot == 15 && sample >= RESET_SAMPLES, "LATCH", sample, slot);
         check_level(rst, sample < RESET_SAMPLES, "RST", sample, slot);
         check_level(ready, sample > RESET_SAMPLES, "READY", sample, slot);
