@@ -6,12 +6,17 @@ vsup vdd 0 {vdd}
 vclk latch_b 0 pulse({vdd} 0 10n 1n 1n 40n 100n)
 vth thr 0 {vcm_in}
 
+* The signal inputs sit at the OTA's output common mode, which the settle and wake benches read 40 to
+* 80 mV under VMID on the extracted OTA, while the thresholds are string taps about VMID. The search
+* runs at the low end of that range, where the NMOS input pairs have the least overdrive.
+.param vcm_ota={vcm_in-0.08}
+
 * COMPARATORS
 * Every comparator has its own input level, latch driver, source resistors and threshold
 * resistors, so that kickback from one never reaches another.
 vdiff1 diff1 0 dc 0
-bsp1 srcp1 0 v = {vcm_in} + v(diff1) / 2
-bsn1 srcn1 0 v = {vcm_in} - v(diff1) / 2
+bsp1 srcp1 0 v = {vcm_ota} + v(diff1) / 2
+bsn1 srcn1 0 v = {vcm_ota} - v(diff1) / 2
 rsp1 srcp1 inp1 5k
 rsn1 srcn1 inn1 5k
 cinp1 inp1 0 0.3p
@@ -24,8 +29,8 @@ xloadq1 q1 0 0 vdd vdd q1_load sky130_fd_sc_hd__inv_1
 xloadqb1 qb1 0 0 vdd vdd qb1_load sky130_fd_sc_hd__inv_1
 
 vdiff2 diff2 0 dc 0
-bsp2 srcp2 0 v = {vcm_in} + v(diff2) / 2
-bsn2 srcn2 0 v = {vcm_in} - v(diff2) / 2
+bsp2 srcp2 0 v = {vcm_ota} + v(diff2) / 2
+bsn2 srcn2 0 v = {vcm_ota} - v(diff2) / 2
 rsp2 srcp2 inp2 5k
 rsn2 srcn2 inn2 5k
 cinp2 inp2 0 0.3p
@@ -38,8 +43,8 @@ xloadq2 q2 0 0 vdd vdd q2_load sky130_fd_sc_hd__inv_1
 xloadqb2 qb2 0 0 vdd vdd qb2_load sky130_fd_sc_hd__inv_1
 
 vdiff3 diff3 0 dc 0
-bsp3 srcp3 0 v = {vcm_in} + v(diff3) / 2
-bsn3 srcn3 0 v = {vcm_in} - v(diff3) / 2
+bsp3 srcp3 0 v = {vcm_ota} + v(diff3) / 2
+bsn3 srcn3 0 v = {vcm_ota} - v(diff3) / 2
 rsp3 srcp3 inp3 5k
 rsn3 srcn3 inn3 5k
 cinp3 inp3 0 0.3p
@@ -52,8 +57,8 @@ xloadq3 q3 0 0 vdd vdd q3_load sky130_fd_sc_hd__inv_1
 xloadqb3 qb3 0 0 vdd vdd qb3_load sky130_fd_sc_hd__inv_1
 
 vdiff4 diff4 0 dc 0
-bsp4 srcp4 0 v = {vcm_in} + v(diff4) / 2
-bsn4 srcn4 0 v = {vcm_in} - v(diff4) / 2
+bsp4 srcp4 0 v = {vcm_ota} + v(diff4) / 2
+bsn4 srcn4 0 v = {vcm_ota} - v(diff4) / 2
 rsp4 srcp4 inp4 5k
 rsn4 srcn4 inn4 5k
 cinp4 inp4 0 0.3p
@@ -69,8 +74,8 @@ xloadqb4 qb4 0 0 vdd vdd qb4_load sky130_fd_sc_hd__inv_1
 * Comparator 5 has its thresholds 20 mV apart (thp 10 mV up, thn 10 mV down), so its offset must
 * read +20 mV. Kickback on the threshold pins would show here as a smaller step.
 vdiff5 diff5 0 dc 0
-bsp5 srcp5 0 v = {vcm_in} + v(diff5) / 2
-bsn5 srcn5 0 v = {vcm_in} - v(diff5) / 2
+bsp5 srcp5 0 v = {vcm_ota} + v(diff5) / 2
+bsn5 srcn5 0 v = {vcm_ota} - v(diff5) / 2
 rsp5 srcp5 inp5 5k
 rsn5 srcn5 inn5 5k
 cinp5 inp5 0 0.3p

@@ -4,60 +4,30 @@ HOULA integrator settling after a full-scale step
 *   int1, sample 0, phase A: x1 0 to -0.5 V, OTA coming from x2 = 0
 *   int2, sample 0, phase B: x2 0 to -0.25 V, OTA coming from x1 = -0.5 V
 *   int1, sample 1, phase A: x1 -0.5 to 0 V, OTA coming from x2 = -0.25 V
-* Error is the distance 250 ns after the early phase rises from the value where it falls, relative to
-* the step. States are the differential voltage across Cf1 and Cf2.
-.param slot=48.828125n
-.param t_run={13*slot}
+* States are the differential voltage across Cf1 and Cf2. The error is the distance 250 ns after the
+* early phase rises from the value that the phase settles to, relative to the step. That value comes
+* from a second run in which each of the three phases is held for 3 us more (hold). Switch leakage
+* moves a held state slowly and steadily, so the settled value is the straight line through the last
+* microsecond of the held phase, read back at 250 ns, and the bench prints the slope it removed.
 .param vin_frac=-1
 .param vin_final=1
-.param t_step={t_run+4*slot}
+.param t_run={13*slot}
+.param t_step={t_run+4*slot+hold}
 .param t_stop={t_run+24*slot}
-.include benches/common/phases.spice
-.include top/houla.spice
-
-* SUPPLY AND REFERENCES
-* The run starts awake, with PD low, in the last reset sample. The wake bench covers power-down release.
-vdd vdd 0 {vdd}
-vrefp refp_src 0 {vrefp}
-rrefp refp_src refp 10
-vrefn refn_src 0 {vrefn}
-rrefn refn_src refn 10
-vpd pd 0 0
-
-* IBIAS FROM A PMOS MIRROR ON VDD
-vdd_ref vdd_ref 0 {vdd}
-iref ref_diode 0 {ibias}
-xmref ref_diode ref_diode vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmout ibias ref_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* INPUT THROUGH 1 KOHM
-vinp inp_src 0 pwl(0 {vcm_in+vin_frac/2} {t_step} {vcm_in+vin_frac/2} {t_step+1n} {vcm_in+vin_final/2})
-rinp inp_src inp 1k
-vinn inn_src 0 pwl(0 {vcm_in-vin_frac/2} {t_step} {vcm_in-vin_frac/2} {t_step+1n} {vcm_in-vin_final/2})
-rinn inn_src inn 1k
-
-* CORE
-xcore vdd 0 inp inn refp refn ibias pd p1e_l p1_l p2e_l p2_l latch_l rst_l sel_off sel_off sel2_l sel_off sel_off
-+ sel_off sel_off sel_off sel_off sel_off sel_off sel_off trim8_l sel_off sel_off sel_off sel_off sel_off sel_off
-+ sel_off sel_off cmp3 cmp2 cmp1 cmp0 houla_core
-
-* INITIAL STATE
-* The CMFB node and the shorted input plates of Cin1 have no DC path in phase A, so the operating point
-* holds them, and the OTA outputs, at their usual levels. The CMFB node starts at its tt level, within
-* 50 mV of the other corners', and the SC CMFB removes what is left during the reset sample.
-.ic v(xcore.xota.cmfb)=0.72 v(xcore.outp)={(vrefp+vrefn)/2} v(xcore.outn)={(vrefp+vrefn)/2}
-+ v(xcore.xnet.cinip)={vcm_in} v(xcore.xnet.cinin)={vcm_in}
-
-bx1 x1 0 v = v(xcore.cf1p) - v(xcore.sum1n) - v(xcore.cf1n) + v(xcore.sum1p)
-bx2 x2 0 v = v(xcore.cf2p) - v(xcore.sum2n) - v(xcore.cf2n) + v(xcore.sum2p)
-.save v(x1) v(x2) v(xcore.outp) v(xcore.outn)
-.tran 0.5n {t_stop}
+.include benches/common/settle_fixture.spice
 .csparam t_run={t_run}
 .csparam slot={slot}
 .csparam sample={sample}
+.csparam t_stop={t_stop}
 
 .control
-run
+tran 0.5n $&t_stop
+
+* STATE LEFT BY RESET
+* Read at the end of slot 0 of the first sample, after RST has opened and before phase A starts.
+let time_release = t_run + slot - 1e-9
+meas tran release_x1 find v(x1) at=$&time_release
+meas tran release_x2 find v(x2) at=$&time_release
 
 * STEPS
 * Each is read 1 ns before its early phase rises, 250 ns after, and 1 ns before the early phase falls.
@@ -95,27 +65,90 @@ meas tran x2_slot15_end find v(x2) at=$&time_slot16
 
 * OUTPUT COMMON MODE AT RELEASE
 let out_cm = 0.5 * (v(xcore.outp) + v(xcore.outn))
-let time_release = t_run - 1e-9
-meas tran cm_release find out_cm at=$&time_release
+let time_cm = t_run - 1e-9
+meas tran cm_release find out_cm at=$&time_cm
 
-let error_int1_a = 100 * abs(a0_250 - a0_end) / abs(a0_end - a0_before)
-let error_int1_b = 100 * abs(a1_250 - a1_end) / abs(a1_end - a1_before)
-let error_int2 = 100 * abs(b0_250 - b0_end) / abs(b0_end - b0_before)
-let error_int1 = max(error_int1_a, error_int1_b)
-let error = max(error_int1, error_int2)
+let release_int1 = 1e3 * abs(release_x1)
+let release_int2 = 1e3 * abs(release_x2)
+let state_int1 = 1e3 * a0_end
+let state_int2 = 1e3 * b0_end
 let step_int1 = 1e3 * (a0_end - a0_before)
 let step_int1_b = 1e3 * (a1_end - a1_before)
 let step_int2 = 1e3 * (b0_end - b0_before)
+let end_error_int1 = 100 * max(abs(a0_250 - a0_end) / abs(a0_end - a0_before), abs(a1_250 - a1_end) / abs(a1_end - a1_before))
+let end_error_int2 = 100 * abs(b0_250 - b0_end) / abs(b0_end - b0_before)
 let drift_int1 = 1e3 * abs(x1_slot7_end - x1_slot7_start)
 let drift_int2 = 1e3 * abs(x2_slot15_end - x2_slot15_start)
-echo "error_pct = $&error"
-echo "error_int1_pct = $&error_int1"
-echo "error_int2_pct = $&error_int2"
+echo "error_phase_end_int1_pct = $&end_error_int1"
+echo "error_phase_end_int2_pct = $&end_error_int2"
+echo "release_x1_mv = $&release_int1"
+echo "release_x2_mv = $&release_int2"
+echo "state_int1_mv = $&state_int1"
+echo "state_int2_mv = $&state_int2"
 echo "step_int1_mv = $&step_int1"
 echo "step_int1_return_mv = $&step_int1_b"
 echo "step_int2_mv = $&step_int2"
 echo "held_drift_int1_mv = $&drift_int1"
 echo "held_drift_int2_mv = $&drift_int2"
 echo "output_cm_release_v = $&cm_release"
+
+* The held run makes a new plot, so the figures it needs are carried over as variables.
+set at_a0 = "$&a0_250"
+set at_b0 = "$&b0_250"
+set at_a1 = "$&a1_250"
+set base_run = "$&t_run"
+set base_slot = "$&slot"
+set base_stop = "$&t_stop"
+
+* SETTLED VALUES
+alterparam hold=3u
+reset
+set hold_time = 3e-6
+let held_stop = $base_stop + 3*$hold_time
+tran 0.5n $&held_stop 0 5n
+let hold = $hold_time
+let held_a0 = $base_run + $base_slot
+let held_b0 = $base_run + 9*$base_slot + hold
+let held_a1 = $base_run + 17*$base_slot + 2*hold
+let held_length = 6*$base_slot + hold
+let a0_held_before = held_a0 - 1e-9
+let a0_line_start = held_a0 + held_length - 1e-6 - 1e-9
+let a0_line_end = held_a0 + held_length - 1e-9
+let b0_held_before = held_b0 - 1e-9
+let b0_line_start = held_b0 + held_length - 1e-6 - 1e-9
+let b0_line_end = held_b0 + held_length - 1e-9
+let a1_held_before = held_a1 - 1e-9
+let a1_line_start = held_a1 + held_length - 1e-6 - 1e-9
+let a1_line_end = held_a1 + held_length - 1e-9
+meas tran s_a0_before find v(x1) at=$&a0_held_before
+meas tran s_a0_start find v(x1) at=$&a0_line_start
+meas tran s_a0_end find v(x1) at=$&a0_line_end
+meas tran s_b0_before find v(x2) at=$&b0_held_before
+meas tran s_b0_start find v(x2) at=$&b0_line_start
+meas tran s_b0_end find v(x2) at=$&b0_line_end
+meas tran s_a1_before find v(x1) at=$&a1_held_before
+meas tran s_a1_start find v(x1) at=$&a1_line_start
+meas tran s_a1_end find v(x1) at=$&a1_line_end
+
+* each line read back to 250 ns after its phase rose
+let back = held_length - 1e-9 - 250e-9
+let slope_a0 = (s_a0_end - s_a0_start) / 1e-6
+let slope_b0 = (s_b0_end - s_b0_start) / 1e-6
+let slope_a1 = (s_a1_end - s_a1_start) / 1e-6
+let settled_a0 = s_a0_end - slope_a0 * back
+let settled_b0 = s_b0_end - slope_b0 * back
+let settled_a1 = s_a1_end - slope_a1 * back
+let error_int1_a = 100 * abs($at_a0 - settled_a0) / abs(settled_a0 - s_a0_before)
+let error_int1_b = 100 * abs($at_a1 - settled_a1) / abs(settled_a1 - s_a1_before)
+let error_int2 = 100 * abs($at_b0 - settled_b0) / abs(settled_b0 - s_b0_before)
+let error_int1 = max(error_int1_a, error_int1_b)
+let error = max(error_int1, error_int2)
+let leak_int1 = 1e-3 * max(abs(slope_a0), abs(slope_a1))
+let leak_int2 = 1e-3 * abs(slope_b0)
+echo "error_pct = $&error"
+echo "error_int1_pct = $&error_int1"
+echo "error_int2_pct = $&error_int2"
+echo "held_slope_int1_mv_per_us = $&leak_int1"
+echo "held_slope_int2_mv_per_us = $&leak_int2"
 .endc
 .end
