@@ -60,11 +60,17 @@ proc place {cell x y {orientation 0}} {
 # Every net has one metal3 track in a channel between the NMOS row and the PMOS row. The NMOS
 # row and the zero resistors reach their tracks on metal2 from below, the PMOS row and the
 # capacitors on metal4 from above, so vertical wires of different nets never cross.
-set nets {
-    vss vdd ib vbn vcmr vcp cmfb pd pd_b tail inpi inni xp xn zp zn outp outn
-    sum1p sum1n sum2p sum2n cf1p cf1n cf2p cf2n p1e p1e_b p2e p2e_b p1 p1_b p2 p2_b
-    vmid csap csan csab csab2 csbp csbn csbb csbb2
+# The p and n nets of a pair lie on adjacent tracks between two vss tracks, so any other track
+# couples to both sides of the pair alike.
+set lower_nets {vbn pd tail}
+set pairs {
+    inpi inni   xp xn   zp zn   outp outn   sum1p sum1n   sum2p sum2n   cf1p cf1n   cf2p cf2n
+    csap csan   csab csab2   csbp csbn   csbb csbb2
 }
+set upper_nets {vcmr cmfb vmid p1e p1e_b p2e p2e_b p1 p1_b p2 p2_b ib vcp pd_b vdd}
+set nets [concat $lower_nets vss]
+foreach {p n} $pairs {lappend nets $p $n shield[llength $nets]}
+set nets [concat $nets $upper_nets]
 set pitch 0.8
 set channel 4.2
 set i 0
@@ -97,12 +103,36 @@ proc stack {x y {toward 1}} {
     rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19 * $toward}] [expr {$x + 0.19}] [expr {$y + 0.45 * $toward}]
 }
 
+# FENCES
+# A grounded vertical wire on each side of a switch keeps its drops from coupling to the next
+# switch's, which no order of the switches could make the same for the p and n sides. Metal2
+# from the substrate rail in the NMOS row, metal4 from the well rail in the PMOS row, whose
+# drops are drawn closer to the gate to leave room for it.
+set fences(lower) {}
+set fences(upper) {}
+proc fence {row x} {
+    global upper top_track channel fences
+    foreach other [lindex [array get fences $row] 1] {
+        if {abs($other - $x) < 1.0} {return}
+    }
+    lappend fences($row) $x
+    if {$row eq "lower"} {
+        via1 $x -3.7
+        rect metal2 [expr {$x - 0.07}] -3.7 [expr {$x + 0.07}] [expr {$top_track + 0.2}]
+    } else {
+        set y [expr {$upper + 3.7}]
+        via1 $x $y
+        stack $x $y
+        rect metal4 [expr {$x - 0.15}] [expr {$channel - 0.2}] [expr {$x + 0.15}] $y
+    }
+}
+
 # TRANSISTORS
 # nets: one per diffusion column from the left, then the gate. A short-channel device
 # with one finger has its columns 0.44 um apart, so both columns jog out on metal2 first.
 set cursor(lower) 2.0
 set cursor(upper) 2.0
-proc mos {row gen w l nf columns gate} {
+proc mos {row gen w l nf columns gate {tap first}} {
     global cursor upper
     set cell [device $gen [list w $w l $l nf $nf guard 0]]
     set spacing [expr {$l + 0.29}]
@@ -111,8 +141,11 @@ proc mos {row gen w l nf columns gate} {
     set short [expr {$nf == 1 && $l < 0.5}]
     if {$short} {
         set cx [expr {$cursor($row) + 0.75}]
-        set lines [list [expr {$cx - 0.75}] [expr {$cx + 0.75}]]
+        set out [expr {$row eq "upper" ? 0.62 : 0.75}]
+        set lines [list [expr {$cx - $out}] [expr {$cx + $out}]]
         set next [expr {$cx + 1.75}]
+        fence $row [expr {$cx - 1.25}]
+        fence $row [expr {$cx + 1.25}]
     } else {
         set cx [expr {$cursor($row) + $nf * $spacing / 2.0}]
         set next [expr {$cx + $nf * $spacing / 2.0 + 1.0}]
@@ -129,7 +162,8 @@ proc mos {row gen w l nf columns gate} {
         set net [lindex $columns $k]
         if {$short} {
             set line [lindex $lines $k]
-            rect metal2 $x [expr {$cy - 0.07}] $line [expr {$cy + 0.07}]
+            set h [expr {$row eq "upper" ? 0.185 : 0.07}]
+            rect metal2 $x [expr {$cy - $h}] $line [expr {$cy + $h}]
             pad metal2 $line $cy 0.07 0.07
             set x $line
         }
@@ -142,9 +176,10 @@ proc mos {row gen w l nf columns gate} {
     set x1 [expr {$cx + $nf * $spacing / 2.0 - $spacing / 2.0}]
     set half [expr {$l < 0.5 ? 0.145 : $l / 2.0 - 0.02}]
     rect metal1 [expr {$x0 - $half}] [expr {$gy - 0.115}] [expr {$x1 + $half}] [expr {$gy + 0.115}]
-    via1 $x0 $gy 1
-    if {$row eq "upper"} {stack $x0 $gy -1}
-    drop $gate $x0 $gy $layer
+    set xg [expr {$tap eq "last" ? $x1 : $x0}]
+    via1 $xg $gy 1
+    if {$row eq "upper"} {stack $xg $gy -1}
+    drop $gate $xg $gy $layer
 
     # the pad left unused on a short gate is below the minimum metal1 area
     if {$l < 0.5} {pad metal1 $x0 [expr {2 * $cy - $gy}] 0.2 0.115}
@@ -238,8 +273,8 @@ mos upper $plvt 0.8 1 1 {vdd xp} vcp
 mos upper $plvt 1.1 1 1 {vdd xp} ib
 mos upper $plvt 1.1 1 1 {vdd vdd} vdd
 
-# second stage
-mos upper $plvt 5 1 4 {vdd outp vdd outp vdd} xp
+# second stage, each gate taken down at the finger next to the other side, so the two are mirror images
+mos upper $plvt 5 1 4 {vdd outp vdd outp vdd} xp last
 mos upper $plvt 5 1 4 {vdd outn vdd outn vdd} xn
 
 # power-down clamps, standard threshold
@@ -259,13 +294,16 @@ set end(upper) $cursor(upper)
 
 # CAPACITORS
 # Top plate first. Each plate comes down on metal4: the top plate from its lower edge,
-# the bottom plate from the via3 column the generator puts at its right side.
+# the bottom plate from the via3 column the generator puts at its right side. A metal4 fence
+# on the vss tracks each side of a capacitor keeps its bottom plate column from the next
+# capacitor's top plate.
 set caps {
     zp outp 22.4   zn outn 22.4
     outp cmfb 5.65   outn cmfb 5.65
     csap csab 5.65   csan csab2 5.65   csbp csbb 5.65   csbn csbb2 5.65
 }
 gap upper 3.0
+set cap_fences {}
 foreach {plate bottom size} $caps {
     set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]]
     set cx [expr {$cursor(upper) + $size / 2.0 + 1.0}]
@@ -274,6 +312,11 @@ foreach {plate bottom size} $caps {
     set low [expr {$cy - $size / 2.0}]
     drop $plate [expr {$cx - 0.73}] [expr {$low + 0.5}] metal4
     drop $bottom [expr {$cx + $size / 2.0 + 0.67}] [expr {$low - 0.1}] metal4
+    foreach x [list [expr {$cx - $size / 2.0 - 1.4}] [expr {$cx + $size / 2.0 + 2.1}]] {
+        set x [expr {round($x * 200.0) / 200.0}]
+        rect metal4 [expr {$x - 0.15}] [expr {$channel - 0.2}] [expr {$x + 0.15}] [expr {$cy + $size / 2.0}]
+        if {[lsearch -real $cap_fences $x] < 0} {lappend cap_fences $x}
+    }
     set cursor(upper) [expr {$cx + $size / 2.0 + 2.5}]
 }
 
@@ -300,18 +343,40 @@ stack [expr {$start(upper) + 0.5}] $y
 drop vdd [expr {$start(upper) + 0.5}] $y metal4
 
 # TRACKS AND LABELS
-set index 0
 set ports {vdd vss sum1p sum1n sum2p sum2n outp outn cf1p cf1n cf2p cf2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b vmid ib pd pd_b}
+# The tracks of a pair span both its nets' reach, so both sides see the same shields and fences.
+set partner [dict create]
+foreach {p n} $pairs {dict set partner $p $n; dict set partner $n $p}
+set shields [list $track(vss)]
+set right 0.0
 foreach net $nets {
+    if {[string match shield* $net]} {
+        lappend shields $track($net)
+        continue
+    }
     set xs [lsort -real $reach($net)]
+    if {[dict exists $partner $net]} {set xs [lsort -real [concat $xs $reach([dict get $partner $net])]]}
     set x1 [expr {[lindex $xs 0] - 0.2}]
     set x2 [expr {[lindex $xs end] + 0.2}]
+    set right [expr {max($right, $x2)}]
     set t $track($net)
     rect metal3 $x1 [expr {$t - 0.2}] $x2 [expr {$t + 0.2}]
     box [um $x1] [um [expr {$t - 0.2}]] [um [expr {$x1 + 0.3}]] [um [expr {$t + 0.2}]]
     label $net c metal3
     set position [lsearch $ports $net]
     if {$position >= 0} {port make [expr {$position + 1}]}
+}
+
+# vss shields along the whole channel, strapped on metal2 above the substrate rail's drop
+foreach x $cap_fences {set right [expr {max($right, $x + 0.2)}]}
+set x [expr {$start(lower) + 0.5}]
+foreach t $shields {
+    rect metal3 [expr {$x - 0.2}] [expr {$t - 0.2}] $right [expr {$t + 0.2}]
+    via2 $x $t
+}
+rect metal2 [expr {$x - 0.07}] $track(vss) [expr {$x + 0.07}] [lindex $shields end]
+foreach x $cap_fences {
+    foreach t $shields {via3 $x $t}
 }
 
 # OUTPUT
