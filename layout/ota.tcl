@@ -61,16 +61,20 @@ proc place {cell x y {orientation 0}} {
 # row and the zero resistors reach their tracks on metal2 from below, the PMOS row and the
 # capacitors on metal4 from above, so vertical wires of different nets never cross.
 # The p and n nets of a pair lie on adjacent tracks between two vss tracks, so any other track
-# couples to both sides of the pair alike.
-set lower_nets {vbn pd tail}
-set pairs {
-    inpi inni   xp xn   zp zn   outp outn   sum1p sum1n   sum2p sum2n   cf1p cf1n   cf2p cf2n
+# couples to both sides of the pair alike. The outputs sit at the bottom of the channel and the
+# feedback plates at the top, which keeps the drops of a feedback switch's two sides short where
+# they run side by side: the output swing then moves the held plates of the other integrator less.
+set lower_pairs {
+    outp outn   inpi inni   xp xn   zp zn   sum1p sum1n   sum2p sum2n
     csap csan   csab csab2   csbp csbn   csbb csbb2
 }
-set upper_nets {vcmr cmfb vmid p1e p1e_b p2e p2e_b p1 p1_b p2 p2_b ib vcp pd_b vdd}
-set nets [concat $lower_nets vss]
-foreach {p n} $pairs {lappend nets $p $n shield[llength $nets]}
-set nets [concat $nets $upper_nets]
+set singles {vbn pd tail vcmr cmfb vmid p1e p1e_b p2e p2e_b p1 p1_b p2 p2_b ib vcp pd_b vdd}
+set upper_pairs {cf1p cf1n   cf2p cf2n}
+set pairs [concat $lower_pairs $upper_pairs]
+set nets vss
+foreach {p n} $lower_pairs {lappend nets $p $n shield[llength $nets]}
+set nets [concat $nets $singles shield[llength $nets]]
+foreach {p n} $upper_pairs {lappend nets $p $n shield[llength $nets]}
 set pitch 0.8
 set channel 4.2
 set i 0
