@@ -1,5 +1,3 @@
-"""Integrator 2's step from reset on the extracted OTA against the same run on the OTA's schematic."""
-
 import math
 import os
 import re
