@@ -19,7 +19,8 @@ LET = re.compile(r"^let\s+(\w+)\s*=\s*(.+)$", re.IGNORECASE)
 MEAS_AT = re.compile(r"^meas\s+tran\s+(\w+)\s+find\s+.*\bat\s*=\s*\$&(\w+)\s*$", re.IGNORECASE)
 MEAS = re.compile(r"^meas\s+\w+\s+(\w+)\b", re.IGNORECASE)
 ECHO = re.compile(r'^echo\s+"(\w+)\s*=\s*\$&(\w+)"', re.IGNORECASE)
-TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
+HOLD = re.compile(r"^\.param\s+hold\s*=", re.IGNORECASE)
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 WORD = re.compile(r"[A-Za-z_]\w*")
 EXTRACTED_NAME = re.compile(r"^X\d+$")
 SCHEMATIC_NAMES = ("xm1p", "xm1n", "xmtail", "xm6p", "xm6n")  # in cells/ota.spice, never in Magic's netlist
@@ -165,29 +166,33 @@ def time_lets(control, variables):
 def deck(body, header, netlist, title):
     """The settle deck, inlined, run only until the samples that the figure reads.
 
-    KLU gave the same step in every printed digit as the default solver on the extracted OTA
-    at tt, in 50 s of CPU against 88 s.
+    The step does not need the deck's held phases, so they are set back to their normal length. KLU gave
+    the same step in every printed digit as the default solver on the extracted OTA at tt, in 50 s of
+    CPU against 88 s.
     """
     lines = [line for line in body[1:] if line.strip().lower() not in (".end",)]
+    holds = [i for i, line in enumerate(lines) if HOLD.match(line.strip())]
+    if len(holds) != 1:
+        raise BenchError(f"expected one .param hold in the deck, found {len(holds)}")
+    lines[holds[0]] = ".param hold=0"
     try:
         start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
         end = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
     except StopIteration:
         raise BenchError("the deck has no .control section") from None
     control = lines[start + 1:end]
-    runs = [i for i, line in enumerate(control) if line.strip().lower() == "run"]
-    trans = [TRAN.match(line.strip()) for line in lines[:start] if TRAN.match(line.strip())]
-    if len(runs) != 1 or len(trans) != 1:
-        raise BenchError(f"expected one .tran and one run, found {len(trans)} and {len(runs)}")
-    step, _, rest = trans[0].groups()
+    trans = [(i, TRAN.match(line.strip())) for i, line in enumerate(control) if TRAN.match(line.strip())]
+    if len(trans) != 1:
+        raise BenchError(f"expected one transient, found {len(trans)}")
+    run, found = trans[0]
+    step = found.group(1)
 
     variables = stop_variables(control, FIGURE)
     latest = variables[0]
     for name in variables[1:]:
         latest = f"0.5 * ({latest} + {name} + abs({latest} - {name}))"
-    run = runs[0]
     control = (control[:run] + time_lets(control, variables)
-               + [f"let stop_at = {latest} + {MARGIN_S}", f"tran {step} $&stop_at{rest}"]
+               + [f"let stop_at = {latest} + {MARGIN_S}", f"tran {step} $&stop_at"]
                + control[run + 1:])
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines[:start]
                      + [".options klu", ".control", "set num_threads=1"] + control + ["quit", ".endc", ".end", ""])

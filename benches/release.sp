@@ -4,6 +4,7 @@ HOULA integrator states at reset release
 .param vin_frac=-1
 .param vin_final=1
 .param t_run={13*slot}
+.param hold=0
 .param t_step={t_run+4*slot}
 .param t_stop={t_run+slot}
 .include benches/common/settle_fixture.spice

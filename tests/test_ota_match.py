@@ -124,6 +124,7 @@ def test_stop_follows_the_settle_deck():
     assert control.index("let stop_at") < run
     assert "\nrun\n" not in control
     assert deck.count("step_int2_mv") == 1
+    assert ".param hold=0" in deck and ".param hold=1u" not in deck
 
 
 def test_stop_takes_the_later_sample():

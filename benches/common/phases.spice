@@ -3,12 +3,12 @@
 * The run starts in slot 3 of the last reset sample, so the operating point is taken with P1E and P1
 * closed and the OTA held by the reset switches. Sample 0 starts at t_run, when RST falls. In reset P2
 * falls with P2E, a slot before RST falls, as the control drives it.
-* hold stretches each of the three phases that follow RST (A in sample 0, B in sample 0, A in sample 1)
-* and delays every later edge by as much, so a run with hold > 0 shows the value each phase settles to.
+* The deck's hold stretches each of the three phases that follow RST (A and B in sample 0, A in
+* sample 1) and delays every later edge by as much.
 .param slot=48.828125n
 .param sample={16*slot}
 .param edge=0.2n
-.param hold=0
+
 .param t_a0={t_run+slot}
 .param t_b0={t_run+9*slot+hold}
 .param t_a1={t_run+17*slot+2*hold}
