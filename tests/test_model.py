@@ -67,7 +67,71 @@ def test_low_loop_gain_lowers_gain_by_its_inverse():
     assert 1 - 2.5 / 500 < ratio < 1
 
 
+def one_sample_from(blocks, x1, x2):
+    """Integrator outputs after one sample with no input and the DAC at zero, from a set state."""
+    modulator = houla.Modulator(blocks, noise=False)
+    modulator.state = (x1, x2, x2, 2, 0.0)
+    modulator.run([0.0])
+    return modulator.state[0], modulator.state[1]
+
+
+def test_finite_loop_gain_leaks_each_integrator():
+    # T0 = 500: integrator 1 keeps 1 - (31/61)/500 of its charge, integrator 2 1 - (6/14)/500
+    blocks = houla.ideal_blocks()
+    blocks["ota_loop_gain_int1"] = 500.0
+    blocks["ota_loop_gain_int2"] = 500.0
+    x1, _ = one_sample_from(blocks, 0.1, 0.0)
+    assert x1 / 0.1 == pytest.approx(0.9990, abs=5e-5)
+    _, x2 = one_sample_from(blocks, 0.0, 0.1)
+    assert x2 / 0.1 == pytest.approx(0.99914, abs=5e-6)
+    # and none with the ideal loop
+    assert one_sample_from(houla.ideal_blocks(), 0.1, 0.1) == pytest.approx((0.1, 0.1 + 0.1 / 2), rel=1e-9)
+
+
+# COMPARATORS
+def first_code(blocks, volts):
+    """From reset, x2 after the first sample is a quarter of the input (Cin1/Cf1 and C2s/Cf2 are 1/2)."""
+    return int(houla.Modulator(blocks, noise=False).run([volts])[0])
+
+
+def test_first_sample_reaches_a_quarter_of_the_input():
+    blocks = houla.ideal_blocks()
+    assert [first_code(blocks, v) for v in (-0.8, -0.3, -0.2, 0.2, 0.3, 0.8)] == [0, 1, 2, 2, 3, 4]
+
+
+def test_comparator_offset_moves_its_trip_point_by_its_sign():
+    # comparator 2 trips at 62.5 + 20 mV and comparator 1 at -62.5 - 20 mV, so x2 = +-75 mV stays at code 2
+    blocks = houla.ideal_blocks()
+    blocks["comparator_offsets_v"] = [0.0, -0.02, 0.02, 0.0]
+    assert first_code(blocks, 0.3) == 2
+    assert first_code(blocks, -0.3) == 2
+    # and the other way round, both trip early
+    blocks["comparator_offsets_v"] = [0.0, 0.02, -0.02, 0.0]
+    assert first_code(blocks, 0.2) == 3
+    assert first_code(blocks, -0.2) == 1
+
+
 # SETTLING
+def test_settling_partial_in_the_linear_range():
+    # 1 MHz gives tau = 159 ns against a 293 ns phase, so 15.9 % of the step is still missing
+    tau = 1 / (2 * math.pi * 1e6)
+    assert houla.settled(0.0, 0.01, 1e6, 1e9) == pytest.approx(0.01 * (1 - math.exp(-houla.PHASE_TIME / tau)),
+                                                                rel=1e-9)
+    assert houla.settled(0.0, 0.01, 1e6, 1e9) == pytest.approx(0.00841, abs=1e-5)
+    assert houla.settled(0.2, 0.19, 1e6, 1e9) == pytest.approx(0.19 + 0.01 * math.exp(-houla.PHASE_TIME / tau),
+                                                                rel=1e-9)
+
+
+def test_settling_slews_then_settles():
+    # 1 V at 5 V/us: slews for 1 V / slew - tau = 41 ns, then settles linearly from 0.796 V short
+    tau = 1 / (2 * math.pi * 1e6)
+    slewing = 1.0 / 5e6 - tau
+    expected = 1.0 - 5e6 * tau * math.exp(-(houla.PHASE_TIME - slewing) / tau)
+    assert houla.settled(0.0, 1.0, 1e6, 5e6) == pytest.approx(expected, rel=1e-9)
+    assert houla.settled(0.0, 1.0, 1e6, 5e6) == pytest.approx(0.837, abs=1e-3)
+    assert houla.settled(0.0, -1.0, 1e6, 5e6) == pytest.approx(-expected, rel=1e-9)
+
+
 def test_settling_linear_and_slewing():
     tau = 1 / (2 * math.pi * 20e6)
     small = houla.settled(0.0, 0.01, 20e6, 1e9)
@@ -88,6 +152,16 @@ def test_sampled_noise_known_answer():
     blocks["ota_noise_inband_v2"] = 1e-10
     added = houla.sampled_noise_v2(blocks) - 4 * kt * (cin1 + cdac1) / cin1 ** 2
     assert added == pytest.approx(1e-10 * houla.OSR * ((cin1 + cdac1) / cin1) ** 2, rel=1e-9)
+
+
+def test_white_ota_noise_over_the_noise_bandwidth():
+    # a single pole at the unity-gain frequency has a noise bandwidth of pi/2 times that frequency
+    blocks = houla.check_blocks(houla.ideal_blocks(temp_c=85.0))
+    sampling = houla.sampled_noise_v2(blocks)
+    blocks["ota_noise_white_v2_per_hz"] = 4e-16
+    blocks["ota_unity_int1_hz"] = 10e6
+    added = houla.sampled_noise_v2(blocks) - sampling
+    assert added == pytest.approx(4e-16 * math.pi / 2 * 10e6 * (31 / 15) ** 2, rel=1e-9)
 
 
 # SNDR ROUTINE

@@ -78,6 +78,24 @@ def test_good_part_passes(own):
     assert abs(result.error_trimmed_pct) <= procedure.LIMIT_PCT
 
 
+@pytest.mark.parametrize("own, code", [(0.15, 7), (-0.45, 10), (-1.05, 13), (0.75, 4)])
+def test_trim_picks_the_code_of_the_own_error(own, code):
+    # each own error lies 0.05 % below a tie, so a reading that keeps code 8's +0.1 % picks the next code down
+    result = procedure.trim(part(own))
+    assert result.accepted, result.reason
+    assert result.code == code
+
+
+@pytest.mark.parametrize("own, accepted", [(1.70, True), (1.85, False), (-1.65, True), (-1.80, False)])
+def test_trim_limit_at_the_ends_of_the_range(own, accepted):
+    # at code 0 the part reads +0.17 % and +0.32 %, at code 15 -0.18 % and -0.33 %
+    result = procedure.trim(part(own))
+    assert result.code == (0 if own > 0 else 15)
+    assert result.accepted == accepted, result.reason
+    if not accepted:
+        assert "trimmed gain error" in result.reason
+
+
 @pytest.mark.parametrize("own", [-2.0, 2.3])
 def test_good_part_outside_the_trim_range_is_rejected(own):
     result = procedure.trim(part(own))
