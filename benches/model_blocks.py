@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PARALLEL = 2
+PARALLEL = 1  # the sign-off counts the bench as one job
 TRIM_CODES = 16
 SEL_BITS = 5
 COMPARATORS = 4
@@ -19,8 +19,7 @@ CAPS = ("cin1", "cdac1", "cf1", "c2s", "c2d", "cf2")
 # deck name, needs the kit's standard cells; longest first
 DECK_LIST = (
     ("string_comparators", True),
-    ("ota_step", True),
-    ("ota_loop", False),
+    ("ota", False),
     ("caps", False),
 )
 
@@ -278,10 +277,10 @@ def measure(header, netlist, run_dir):
     decks = [(name, write_deck(name, header, netlist, run_dir, cells)) for name, cells in DECK_LIST]
     logs = run_decks(decks, run_dir)
 
-    # OTA loop and noise
+    # OTA loop, noise and slew, all from one instance
     loop = read_table(run_dir / "loop.txt", ("t1_re", "t1_im", "t2_re", "t2_im"))
     noise = read_table(run_dir / "noise.txt", ("inoise",))
-    noise_total = read_figures(logs["ota_loop"], ["inoise_total"])["inoise_total"]
+    noise_total = read_figures(logs["ota"], ["inoise_total"])["inoise_total"]
     frequency, density = noise["scale"], noise["inoise"]
     integrated = integrate_power_law(frequency, density, frequency[0], frequency[-1])
     if not 0.98 < integrated / noise_total < 1.02:
@@ -289,7 +288,7 @@ def measure(header, netlist, run_dir):
 
     # slew
     step = read_table(run_dir / "step.txt", ("x",))
-    edges = read_figures(logs["ota_step"], ["edge_0", "edge_1", "phase_width"])
+    edges = read_figures(logs["ota"], ["edge_0", "edge_1", "phase_width"])
 
     # string and comparators
     levels = read_table(run_dir / "levels.txt", ("v(code)", "v(sel)", "level", "reference"))

@@ -31,7 +31,7 @@ def table(path, columns, rows):
     lines = [" ".join(["scale"] + columns)] + [" ".join("%.12e" % v for v in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
-if name == "ota_loop":
+if name == "ota":
     rows = []
     for i in range(161):
         f = 10 * 10 ** (i / 20)
@@ -45,7 +45,6 @@ if name == "ota_loop":
     if mode == "noise_units":
         total = math.sqrt(total)
     print("inoise_total = %.6e" % total)
-elif name == "ota_step":
     rows = []
     for edge in (1e-6, 2e-6):
         for i in range(601):
@@ -55,7 +54,7 @@ elif name == "ota_step":
             else:
                 x = max(0.5 - (2e7 if edge == 1e-6 else 3e7) * (t - edge - 1e-9), -0.5)
             rows.append((t, x))
-    if mode != "silent_ota_step":
+    if mode != "silent_step":
         table("step.txt", ["x"], rows)
     print("edge_0 = 1e-06\nedge_1 = 2e-06\nphase_width = 2.9e-07")
 elif name == "string_comparators":
@@ -123,12 +122,28 @@ def test_measure_known_answers(fake_run):
     assert all(isinstance(value, float) for value in params["thresholds_v"] + params["comparator_offsets_v"])
 
 
-@pytest.mark.parametrize("mode", ["crash_ota_loop", "crash_caps", "error_ota_step", "error_string_comparators",
+@pytest.mark.parametrize("mode", ["crash_ota", "crash_caps", "error_ota", "error_string_comparators",
                                   "noise_units"])
 def test_measure_fails_on_a_broken_deck(fake_run, monkeypatch, mode):
     monkeypatch.setenv("FAKE_MODE", mode)
     with pytest.raises(mb.BlockError):
         mb.measure(*fake_run)
+
+
+def test_one_ota_instance_serves_every_figure():
+    # with mismatch each instance is another draw, so loop gains, noise and slew must share one
+    instances = []
+    for name, _ in mb.DECK_LIST:
+        text = (mb.DECKS / f"{name}.sp").read_text().replace("\n+", " ")
+        for line in text.splitlines():
+            fields = line.split("$")[0].split()
+            if fields and fields[0][0] in "xX" and fields[-1] in ("ota", "houla_core", "loop_fixture"):
+                instances.append((name, fields[0], fields[-1]))
+    assert [(name, kind) for name, _, kind in instances] == [("ota", "ota")]
+
+
+def test_decks_run_one_at_a_time(fake_run):
+    assert mb.PARALLEL == 1
 
 
 def test_measure_fails_without_header(fake_run):
@@ -350,7 +365,7 @@ def test_log_with_an_error_fails(tmp_path):
 def test_stale_table_is_not_read(fake_run, monkeypatch):
     header, netlist, run_dir = fake_run
     mb.measure(header, netlist, run_dir)
-    monkeypatch.setenv("FAKE_MODE", "silent_ota_step")
+    monkeypatch.setenv("FAKE_MODE", "silent_step")
     with pytest.raises(mb.BlockError):
         mb.measure(header, netlist, run_dir)
 

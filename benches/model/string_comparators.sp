@@ -225,117 +225,147 @@ echo "threshold_0 = $&threshold0"
 echo "threshold_1 = $&threshold1"
 echo "threshold_2 = $&threshold2"
 echo "threshold_3 = $&threshold3"
-let low0 = threshold0 - 0.064
-let high0 = threshold0 + 0.064
-let low1 = threshold1 - 0.064
-let high1 = threshold1 + 0.064
-let low2 = threshold2 - 0.064
-let high2 = threshold2 + 0.064
-let low3 = threshold3 - 0.064
-let high3 = threshold3 + 0.064
-set low0 = "$&low0"
-set high0 = "$&high0"
-set low1 = "$&low1"
-set high1 = "$&high1"
-set low2 = "$&low2"
-set high2 = "$&high2"
-set low3 = "$&low3"
-set high3 = "$&high3"
-destroy all
-
-* BRACKET
-* Every comparator must be low 64 mV below its threshold and high 64 mV above it.
-alter vdiff0 dc = $low0
-alter vdiff1 dc = $low1
-alter vdiff2 dc = $low2
-alter vdiff3 dc = $low3
-tran 0.05n 45n
-let q = v(q0)[length(v(q0)) - 1]
-if q > 0.9
-  echo "comparator 0 reads high at the low end of its bracket"
-  quit 1
-end
-let q = v(q1)[length(v(q1)) - 1]
-if q > 0.9
-  echo "comparator 1 reads high at the low end of its bracket"
-  quit 1
-end
-let q = v(q2)[length(v(q2)) - 1]
-if q > 0.9
-  echo "comparator 2 reads high at the low end of its bracket"
-  quit 1
-end
-let q = v(q3)[length(v(q3)) - 1]
-if q > 0.9
-  echo "comparator 3 reads high at the low end of its bracket"
-  quit 1
-end
-destroy all
-alter vdiff0 dc = $high0
-alter vdiff1 dc = $high1
-alter vdiff2 dc = $high2
-alter vdiff3 dc = $high3
-tran 0.05n 45n
-let q = v(q0)[length(v(q0)) - 1]
-if q < 0.9
-  echo "comparator 0 reads low at the high end of its bracket"
-  quit 1
-end
-let q = v(q1)[length(v(q1)) - 1]
-if q < 0.9
-  echo "comparator 1 reads low at the high end of its bracket"
-  quit 1
-end
-let q = v(q2)[length(v(q2)) - 1]
-if q < 0.9
-  echo "comparator 2 reads low at the high end of its bracket"
-  quit 1
-end
-let q = v(q3)[length(v(q3)) - 1]
-if q < 0.9
-  echo "comparator 3 reads low at the high end of its bracket"
-  quit 1
-end
+set th0 = "$&threshold0"
+set th1 = "$&threshold1"
+set th2 = "$&threshold2"
+set th3 = "$&threshold3"
 destroy all
 
 * SEARCH
-* Eleven halvings of the 128 mV bracket leave 0.0625 mV. Bounds are kept in variables, since vectors
-* stay behind in the plot of the run that made them.
-repeat 11
-  let middle0 = ($low0 + $high0) / 2
-  alter vdiff0 dc = $&middle0
-  let middle1 = ($low1 + $high1) / 2
-  alter vdiff1 dc = $&middle1
-  let middle2 = ($low2 + $high2) / 2
-  alter vdiff2 dc = $&middle2
-  let middle3 = ($low3 + $high3) / 2
-  alter vdiff3 dc = $&middle3
-  tran 0.05n 45n
-  let middle = ($low0 + $high0) / 2
-  if v(q0)[length(v(q0)) - 1] > 0.9
-    set high0 = "$&middle"
-  else
-    set low0 = "$&middle"
+* Bisection on the grid of a 128 mV bracket around each threshold, where eleven halvings leave 0.0625 mV.
+* It starts on the middle 32 mV of that grid, which takes nine runs and gives the same answer whenever
+* the flip lies inside. A comparator that answers the same way nine times may flip outside, so the
+* search then runs again on the whole bracket, and fails if one still does. Bounds are kept in
+* variables, since vectors stay behind in the plot of the run that made them.
+set half = 0.016
+set steps = 9
+set again = 1
+repeat 2
+  if $again > 0
+    set again = 0
+    let bound = $th0 - $half
+    set low0 = "$&bound"
+    let bound = $th0 + $half
+    set high0 = "$&bound"
+    set ups0 = 0
+    let bound = $th1 - $half
+    set low1 = "$&bound"
+    let bound = $th1 + $half
+    set high1 = "$&bound"
+    set ups1 = 0
+    let bound = $th2 - $half
+    set low2 = "$&bound"
+    let bound = $th2 + $half
+    set high2 = "$&bound"
+    set ups2 = 0
+    let bound = $th3 - $half
+    set low3 = "$&bound"
+    let bound = $th3 + $half
+    set high3 = "$&bound"
+    set ups3 = 0
+    repeat $steps
+      let middle0 = ($low0 + $high0) / 2
+      alter vdiff0 dc = $&middle0
+      let middle1 = ($low1 + $high1) / 2
+      alter vdiff1 dc = $&middle1
+      let middle2 = ($low2 + $high2) / 2
+      alter vdiff2 dc = $&middle2
+      let middle3 = ($low3 + $high3) / 2
+      alter vdiff3 dc = $&middle3
+      tran 0.05n 45n
+      let middle = ($low0 + $high0) / 2
+      if v(q0)[length(v(q0)) - 1] > 0.9
+        set high0 = "$&middle"
+        let count = $ups0 + 1
+        set ups0 = "$&count"
+      else
+        set low0 = "$&middle"
+      end
+      let middle = ($low1 + $high1) / 2
+      if v(q1)[length(v(q1)) - 1] > 0.9
+        set high1 = "$&middle"
+        let count = $ups1 + 1
+        set ups1 = "$&count"
+      else
+        set low1 = "$&middle"
+      end
+      let middle = ($low2 + $high2) / 2
+      if v(q2)[length(v(q2)) - 1] > 0.9
+        set high2 = "$&middle"
+        let count = $ups2 + 1
+        set ups2 = "$&count"
+      else
+        set low2 = "$&middle"
+      end
+      let middle = ($low3 + $high3) / 2
+      if v(q3)[length(v(q3)) - 1] > 0.9
+        set high3 = "$&middle"
+        let count = $ups3 + 1
+        set ups3 = "$&count"
+      else
+        set low3 = "$&middle"
+      end
+      destroy all
+    end
+    if $ups0 = 0
+      if $steps = 11
+        echo "comparator 0 reads low at the high end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups0 = $steps
+      if $steps = 11
+        echo "comparator 0 reads high at the low end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups1 = 0
+      if $steps = 11
+        echo "comparator 1 reads low at the high end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups1 = $steps
+      if $steps = 11
+        echo "comparator 1 reads high at the low end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups2 = 0
+      if $steps = 11
+        echo "comparator 2 reads low at the high end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups2 = $steps
+      if $steps = 11
+        echo "comparator 2 reads high at the low end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups3 = 0
+      if $steps = 11
+        echo "comparator 3 reads low at the high end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    if $ups3 = $steps
+      if $steps = 11
+        echo "comparator 3 reads high at the low end of its bracket"
+        quit 1
+      end
+      set again = 1
+    end
+    set half = 0.064
+    set steps = 11
   end
-  let middle = ($low1 + $high1) / 2
-  if v(q1)[length(v(q1)) - 1] > 0.9
-    set high1 = "$&middle"
-  else
-    set low1 = "$&middle"
-  end
-  let middle = ($low2 + $high2) / 2
-  if v(q2)[length(v(q2)) - 1] > 0.9
-    set high2 = "$&middle"
-  else
-    set low2 = "$&middle"
-  end
-  let middle = ($low3 + $high3) / 2
-  if v(q3)[length(v(q3)) - 1] > 0.9
-    set high3 = "$&middle"
-  else
-    set low3 = "$&middle"
-  end
-  destroy all
 end
 let flip = ($low0 + $high0) / 2
 echo "flip_0 = $&flip"

@@ -41,8 +41,10 @@ reads 0.015 % low, with a scatter of 0.018 % (one sigma) from seed to seed.
 4. **Remeasure.** Measure the gain error at the chosen code. Reject the part as "trimmed gain error" if
    its magnitude exceeds 0.25 %. Otherwise program the code.
 
-A part whose own error lies beyond about +-1.6 % can't be brought inside 0.25 %, and step 4 rejects
-it.
+The end codes set the reach. At code 0 (-1.5 %) the trimmed error stays within 0.25 % up to an own
+error of 1.0025 / 0.985 - 1 = +1.78 %, and at code 15 (+1.5 %) down to 0.9975 / 1.015 - 1 = -1.72 %.
+Step 4 rejects a part beyond that reach. Because of the estimator's scatter, a part within a few
+hundredths of a percent of either end can fall either way.
 
 ## Why the span is checked first
 
@@ -56,3 +58,6 @@ The span check rejects it in step 1, and step 4 would reject it anyway.
 The procedure's tests (tests/test_trim.py) run it on the model with the kT/C noise of 85 C. They
 cover every trim pin stuck high and stuck low, the TRIM[3] case above, good parts with own errors
 from -1.0 % to +1.2 % (which must pass), and good parts at -2.0 % and +2.3 % (which must be rejected).
+Parts 0.05 % below a tie between two codes must get the code of their own error, which fails if code
+8's +0.1 % is left in the reading. Near the ends of the reach, parts at +1.70 % and -1.65 % must pass
+and parts at +1.85 % and -1.80 % must be rejected.
