@@ -19,7 +19,7 @@ CAPS = ("cin1", "cdac1", "cf1", "c2s", "c2d", "cf2")
 # deck name, needs the kit's standard cells; longest first
 DECK_LIST = (
     ("string_comparators", True),
-    ("ota", False),
+    ("ota", True),
     ("caps", False),
 )
 
@@ -254,13 +254,13 @@ def run_decks(decks, run_dir):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         print(f"model_blocks: {name} {usage.ru_utime + usage.ru_stime:.1f} s CPU", file=sys.stderr)
-        if process.returncode != 0:
-            failures.append(f"{name}: ngspice exit {process.returncode}, see {log}")
-            continue
         try:
             logs[name] = check_log(name, log)
         except BlockError as error:
-            failures.append(str(error))
+            failures.append(f"{error} (ngspice exit {process.returncode})")
+            continue
+        if process.returncode != 0:
+            failures.append(f"{name}: ngspice exit {process.returncode}, see {log}")
     if failures:
         raise BlockError("; ".join(failures))
     return logs

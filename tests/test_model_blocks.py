@@ -142,6 +142,13 @@ def test_one_ota_instance_serves_every_figure():
     assert [(name, kind) for name, _, kind in instances] == [("ota", "ota")]
 
 
+def test_slew_transient_opens_the_dc_paths():
+    # an inductor keeps the current of the operating point, which ramped the integrators under mismatch
+    control = (mb.DECKS / "ota.sp").read_text().split("\n.control\n")[1]
+    slew = control[control.index("* SLEW"):control.index("tran ")]
+    assert all(f"alter gf{path} gain = 0" in slew.replace("$path", path) for path in ("1p", "1n", "2p", "2n"))
+
+
 def test_decks_run_one_at_a_time(fake_run):
     assert mb.PARALLEL == 1
 
@@ -374,3 +381,61 @@ def test_missing_simulator_fails(fake_run, monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(mb.BlockError):
         mb.measure(*fake_run)
+
+
+# COMPARATOR SEARCH
+# The deck's own search runs in ngspice on behavioural comparators whose flips are known, so both
+# brackets and the failure of a comparator that never flips can be seen in a fraction of a second.
+
+THRESHOLDS = (-0.1875, -0.0625, 0.0625, 0.1875)
+SEARCH_STEP = 0.128 / 2 ** 11
+
+
+def search_deck(path, flips):
+    text = (mb.DECKS / "string_comparators.sp").read_text()
+    search = text[text.index("* SEARCH"):text.index(".endc")]
+    lines = ["canned comparators"]
+    for k, flip in enumerate(flips):
+        lines.append(f"vdiff{k} diff{k} 0 dc 0")
+        if flip == "high":
+            lines.append(f"bq{k} q{k} 0 v = 1.8")
+        elif flip == "low":
+            lines.append(f"bq{k} q{k} 0 v = 0")
+        else:
+            lines.append(f"bq{k} q{k} 0 v = v(diff{k}) > {flip!r} ? 1.8 : 0")
+        lines.append(f"rq{k} q{k} 0 1k")
+    lines += [".control"] + [f"set th{k} = \"{threshold!r}\"" for k, threshold in enumerate(THRESHOLDS)]
+    lines += [search, ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_search(tmp_path, flips):
+    deck = search_deck(tmp_path / "search.sp", flips)
+    log = mb.run_decks([("search", deck)], tmp_path)["search"]
+    return mb.read_figures(log, [f"flip_{k}" for k in range(4)]), log.count("Initial Transient Solution")
+
+
+def test_search_inside_the_middle_bracket(tmp_path):
+    flips = [t + d for t, d in zip(THRESHOLDS, (0.0041, -0.0093, 0.0157, -0.0121))]
+    found, runs = run_search(tmp_path, flips)
+    assert runs == 9
+    for k, flip in enumerate(flips):
+        assert found[f"flip_{k}"] == pytest.approx(flip, abs=SEARCH_STEP)
+
+
+@pytest.mark.parametrize("shift", [0.0402, -0.0517])
+def test_search_falls_back_to_the_whole_bracket(tmp_path, shift):
+    flips = [t + d for t, d in zip(THRESHOLDS, (0.0041, shift, -0.0063, 0.0011))]
+    found, runs = run_search(tmp_path, flips)
+    assert runs == 9 + 11
+    for k, flip in enumerate(flips):
+        assert found[f"flip_{k}"] == pytest.approx(flip, abs=SEARCH_STEP)
+
+
+@pytest.mark.parametrize("stuck", [0.0702, -0.0661, "high", "low"])
+def test_comparator_that_never_flips_fails(tmp_path, stuck):
+    flips = [THRESHOLDS[0] + 0.002, THRESHOLDS[1], THRESHOLDS[2] - 0.003,
+             THRESHOLDS[3] + stuck if isinstance(stuck, float) else stuck]
+    with pytest.raises(mb.BlockError, match="comparator 3 reads"):
+        run_search(tmp_path, flips)

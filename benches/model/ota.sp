@@ -8,11 +8,13 @@ OTA loop gain in both integrator configurations, input-referred noise and slew, 
 .param slot=48.828125n
 .param sample={16*slot}
 .param t_run={13*slot}
-.param t_step={t_run+4*slot}
-.param t_stop={t_run+sample+7*slot}
+.param t_minus={t_run+4*slot}
+.param t_plus={t_run+sample+4*slot}
+.param t_stop={t_run+2*sample+7*slot}
 .param edge=0.2n
 .param gon=1
 .param ghold=1e-3
+.include $ROOT/top/houla.spice
 
 * SUPPLY AND BIAS
 * IBIAS from a PMOS mirror on VDD
@@ -27,32 +29,23 @@ xbias vdd 0 ibias pd pd_b ib bias
 * PHASES
 * Each control is 1 for a high phase. The DC values set the configuration of the AC and noise runs
 * (integrator 1 in phase A), and the transient runs the waveforms of the core's last reset sample and the
-* two samples after it.
+* three samples after it. The switches see the core's own kit-inverter drivers, whose edges and skew shape
+* the charge sharing at each phase edge.
 vc1e c1e 0 dc 1 pulse(1 0 {4*slot} {edge} {edge} {10*slot-edge} {sample})
 vc1 c1 0 dc 1 pulse(1 0 {5*slot} {edge} {edge} {9*slot-edge} {sample})
 vc2e c2e 0 dc 0 pulse(0 1 {6*slot} {edge} {edge} {6*slot-edge} {sample})
 vc2 c2 0 dc 0 pulse(0 1 {6*slot} {edge} {edge} {7*slot-edge} {sample})
 vcrst crst 0 dc 0 pwl(0 1 {t_run} 1 {t_run+edge} 0)
-bp1e p1e_d 0 v = v(vdd) * v(c1e)
-bp1e_b p1e_b_d 0 v = v(vdd) * (1 - v(c1e))
-bp1 p1_d 0 v = v(vdd) * v(c1)
-bp1_b p1_b_d 0 v = v(vdd) * (1 - v(c1))
-bp2e p2e_d 0 v = v(vdd) * v(c2e)
-bp2e_b p2e_b_d 0 v = v(vdd) * (1 - v(c2e))
-bp2 p2_d 0 v = v(vdd) * v(c2)
-bp2_b p2_b_d 0 v = v(vdd) * (1 - v(c2))
-brst rst_d 0 v = v(vdd) * v(crst)
-brst_b rst_b_d 0 v = v(vdd) * (1 - v(crst))
-rp1e p1e_d p1e 1k noisy=0
-rp1e_b p1e_b_d p1e_b 1k noisy=0
-rp1 p1_d p1 1k noisy=0
-rp1_b p1_b_d p1_b 1k noisy=0
-rp2e p2e_d p2e 1k noisy=0
-rp2e_b p2e_b_d p2e_b 1k noisy=0
-rp2 p2_d p2 1k noisy=0
-rp2_b p2_b_d p2_b 1k noisy=0
-rrst rst_d rst 1k noisy=0
-rrst_b rst_b_d rst_b 1k noisy=0
+bp1e p1e_l 0 v = v(vdd) * v(c1e)
+bp1 p1_l 0 v = v(vdd) * v(c1)
+bp2e p2e_l 0 v = v(vdd) * v(c2e)
+bp2 p2_l 0 v = v(vdd) * v(c2)
+brst rst_l 0 v = v(vdd) * v(crst)
+xdp1e p1e_l p1e p1e_b vdd 0 drive_pair
+xdp1 p1_l p1 p1_b vdd 0 drive_pair
+xdp2e p2e_l p2e p2e_b vdd 0 drive_pair
+xdp2 p2_l p2 p2_b vdd 0 drive_pair
+xdrst rst_l rst rst_b vdd 0 drive_pair
 
 * DUT
 xota vdd 0 sum1p sum1n sum2p sum2n outp outn o1p o1n o2p o2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b vmid ib pd pd_b
@@ -111,8 +104,10 @@ rvmid vmid_s l_vmid 2k noisy=0
 rvcmi vmid_s vcmi 2k noisy=0
 rdacp vmid_s dac_p 2k noisy=0
 rdacn vmid_s dac_n 2k noisy=0
-vinp in_sp 0 dc {vcm_in} pwl(0 {vcm_in-0.5} {t_step} {vcm_in-0.5} {t_step+1n} {vcm_in+0.5})
-vinn in_sn 0 dc {vcm_in} pwl(0 {vcm_in+0.5} {t_step} {vcm_in+0.5} {t_step+1n} {vcm_in-0.5})
+vinp in_sp 0 dc {vcm_in} pwl(0 {vcm_in} {t_minus} {vcm_in} {t_minus+1n} {vcm_in-0.5} {t_plus} {vcm_in-0.5}
++ {t_plus+1n} {vcm_in+0.5})
+vinn in_sn 0 dc {vcm_in} pwl(0 {vcm_in} {t_minus} {vcm_in} {t_minus+1n} {vcm_in+0.5} {t_plus} {vcm_in+0.5}
++ {t_plus+1n} {vcm_in-0.5})
 rinp in_sp inp 1k noisy=0
 rinn in_sn inn 1k noisy=0
 xnet vdd 0 inp inn dac_p dac_n vcmi l_vmid l_sum1p l_sum1n an1p an1n l_sum2p l_sum2n bn2p bn2n l_outp l_outn
@@ -126,14 +121,21 @@ ccompn l_outn 0 180f
 * plate itself would make the OTA a follower whose input common mode follows its outputs, and "pair off,
 * outputs low" would solve the operating point too. 1 GOhm to VMID gives the plates of the idle
 * integrator a DC level.
+* The transient opens these paths (gf gains to 0). An inductor keeps the current of the operating point,
+* which the reset switches and an offset OTA set to about a microampere, and that current ramped both
+* integrators by up to 2 V/us under mismatch.
 bd1p d1p 0 v = v(vcmi) + v(an1n) - 0.5*(v(an1p) + v(an1n))
 bd1n d1n 0 v = v(vcmi) + v(an1p) - 0.5*(v(an1p) + v(an1n))
 bd2p d2p 0 v = v(vcmi) + v(bn2n) - 0.5*(v(bn2p) + v(bn2n))
 bd2n d2n 0 v = v(vcmi) + v(bn2p) - 0.5*(v(bn2p) + v(bn2n))
-lf1p l_sum1p d1p 1e12
-lf1n l_sum1n d1n 1e12
-lf2p l_sum2p d2p 1e12
-lf2n l_sum2n d2n 1e12
+lf1p l_sum1p f1p 1e12
+lf1n l_sum1n f1n 1e12
+lf2p l_sum2p f2p 1e12
+lf2n l_sum2n f2n 1e12
+gf1p f1p d1p f1p d1p {gon}
+gf1n f1n d1n f1n d1n {gon}
+gf2p f2p d2p f2p d2p {gon}
+gf2n f2n d2n f2n d2n {gon}
 rh1p an1p l_vmid 1g noisy=0
 rh1n an1n l_vmid 1g noisy=0
 rh2p bn2p l_vmid 1g noisy=0
@@ -274,7 +276,10 @@ let inoise = inoise_spectrum
 wrdata noise.txt inoise
 
 * SLEW
-* Integrator 1 steps in phase A of sample 0 (0 to -0.5 V) and of sample 1 (-0.5 V back to 0).
+* The input is zero in the reset sample, -FS in sample 0 and +FS from sample 1 on, so integrator 1 steps
+* in phase A of sample 1 (0 to -0.5 V) and of sample 2 (-0.5 V back to 0). Sample 0 is skipped because
+* the reset leaves the OTA open-loop on its own offset, and under mismatch its output drifts by up to
+* 0.4 V in the gap before phase A. A step after a phase B starts from a closed loop.
 foreach pin sum1p sum1n sum2p sum2n outp outn o1p o1n o2p o2n vmid
   alter gl_$pin gain = $gon
   alter gz_$pin gain = 0
@@ -285,6 +290,9 @@ end
 foreach pin o1p o1n outp outn
   alter ghz_$pin gain = $ghold
 end
+foreach path 1p 1n 2p 2n
+  alter gf$path gain = 0
+end
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 save outp outn
 tran 0.5n $&t_stop
@@ -293,8 +301,8 @@ wrdata step.txt x
 
 * WINDOWS
 * Phase A runs from slot 1 to slot 7 of each sample, with P1E.
-let edge_0 = t_run + slot
-let edge_1 = t_run + sample + slot
+let edge_0 = t_run + sample + slot
+let edge_1 = t_run + 2*sample + slot
 let phase_width = 6*slot - 1e-9
 echo "edge_0 = $&edge_0"
 echo "edge_1 = $&edge_1"

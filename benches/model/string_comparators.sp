@@ -236,7 +236,8 @@ destroy all
 * It starts on the middle 32 mV of that grid, which takes nine runs and gives the same answer whenever
 * the flip lies inside. A comparator that answers the same way nine times may flip outside, so the
 * search then runs again on the whole bracket, and fails if one still does. Bounds are kept in
-* variables, since vectors stay behind in the plot of the run that made them.
+* variables, since vectors stay behind in the plot of the run that made them. ngspice reads the count of
+* a repeat once, on the first pass, so the loop is the longer one and a counter stops the first pass.
 set half = 0.016
 set steps = 9
 set again = 1
@@ -263,49 +264,54 @@ repeat 2
     let bound = $th3 + $half
     set high3 = "$&bound"
     set ups3 = 0
-    repeat $steps
-      let middle0 = ($low0 + $high0) / 2
-      alter vdiff0 dc = $&middle0
-      let middle1 = ($low1 + $high1) / 2
-      alter vdiff1 dc = $&middle1
-      let middle2 = ($low2 + $high2) / 2
-      alter vdiff2 dc = $&middle2
-      let middle3 = ($low3 + $high3) / 2
-      alter vdiff3 dc = $&middle3
-      tran 0.05n 45n
-      let middle = ($low0 + $high0) / 2
-      if v(q0)[length(v(q0)) - 1] > 0.9
-        set high0 = "$&middle"
-        let count = $ups0 + 1
-        set ups0 = "$&count"
-      else
-        set low0 = "$&middle"
+    set done = 0
+    repeat 11
+      if $done < $steps
+        let middle0 = ($low0 + $high0) / 2
+        alter vdiff0 dc = $&middle0
+        let middle1 = ($low1 + $high1) / 2
+        alter vdiff1 dc = $&middle1
+        let middle2 = ($low2 + $high2) / 2
+        alter vdiff2 dc = $&middle2
+        let middle3 = ($low3 + $high3) / 2
+        alter vdiff3 dc = $&middle3
+        tran 0.05n 45n
+        let middle = ($low0 + $high0) / 2
+        if v(q0)[length(v(q0)) - 1] > 0.9
+          set high0 = "$&middle"
+          let count = $ups0 + 1
+          set ups0 = "$&count"
+        else
+          set low0 = "$&middle"
+        end
+        let middle = ($low1 + $high1) / 2
+        if v(q1)[length(v(q1)) - 1] > 0.9
+          set high1 = "$&middle"
+          let count = $ups1 + 1
+          set ups1 = "$&count"
+        else
+          set low1 = "$&middle"
+        end
+        let middle = ($low2 + $high2) / 2
+        if v(q2)[length(v(q2)) - 1] > 0.9
+          set high2 = "$&middle"
+          let count = $ups2 + 1
+          set ups2 = "$&count"
+        else
+          set low2 = "$&middle"
+        end
+        let middle = ($low3 + $high3) / 2
+        if v(q3)[length(v(q3)) - 1] > 0.9
+          set high3 = "$&middle"
+          let count = $ups3 + 1
+          set ups3 = "$&count"
+        else
+          set low3 = "$&middle"
+        end
+        destroy all
+        let count = $done + 1
+        set done = "$&count"
       end
-      let middle = ($low1 + $high1) / 2
-      if v(q1)[length(v(q1)) - 1] > 0.9
-        set high1 = "$&middle"
-        let count = $ups1 + 1
-        set ups1 = "$&count"
-      else
-        set low1 = "$&middle"
-      end
-      let middle = ($low2 + $high2) / 2
-      if v(q2)[length(v(q2)) - 1] > 0.9
-        set high2 = "$&middle"
-        let count = $ups2 + 1
-        set ups2 = "$&count"
-      else
-        set low2 = "$&middle"
-      end
-      let middle = ($low3 + $high3) / 2
-      if v(q3)[length(v(q3)) - 1] > 0.9
-        set high3 = "$&middle"
-        let count = $ups3 + 1
-        set ups3 = "$&count"
-      else
-        set low3 = "$&middle"
-      end
-      destroy all
     end
     if $ups0 = 0
       if $steps = 11
