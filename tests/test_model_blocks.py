@@ -142,11 +142,11 @@ def test_one_ota_instance_serves_every_figure():
     assert [(name, kind) for name, _, kind in instances] == [("ota", "ota")]
 
 
-def test_slew_transient_opens_the_dc_paths():
-    # an inductor keeps the current of the operating point, which ramped the integrators under mismatch
-    control = (mb.DECKS / "ota.sp").read_text().split("\n.control\n")[1]
-    slew = control[control.index("* SLEW"):control.index("tran ")]
-    assert all(f"alter gf{path} gain = 0" in slew.replace("$path", path) for path in ("1p", "1n", "2p", "2n"))
+def test_slew_transient_starts_out_of_reset():
+    # an inductor keeps the current of the operating point, and under the reset an offset OTA drives one
+    text = (mb.DECKS / "ota.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("vcrst "))
+    assert line.split("pwl(")[1].split()[:2] == ["0", "0"]
 
 
 def test_decks_run_one_at_a_time(fake_run):

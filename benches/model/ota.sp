@@ -35,7 +35,7 @@ vc1e c1e 0 dc 1 pulse(1 0 {4*slot} {edge} {edge} {10*slot-edge} {sample})
 vc1 c1 0 dc 1 pulse(1 0 {5*slot} {edge} {edge} {9*slot-edge} {sample})
 vc2e c2e 0 dc 0 pulse(0 1 {6*slot} {edge} {edge} {6*slot-edge} {sample})
 vc2 c2 0 dc 0 pulse(0 1 {6*slot} {edge} {edge} {7*slot-edge} {sample})
-vcrst crst 0 dc 0 pwl(0 1 {t_run} 1 {t_run+edge} 0)
+vcrst crst 0 dc 0 pwl(0 0 {slot} 0 {slot+edge} 1 {t_run} 1 {t_run+edge} 0)
 bp1e p1e_l 0 v = v(vdd) * v(c1e)
 bp1 p1_l 0 v = v(vdd) * v(c1)
 bp2e p2e_l 0 v = v(vdd) * v(c2e)
@@ -121,21 +121,17 @@ ccompn l_outn 0 180f
 * plate itself would make the OTA a follower whose input common mode follows its outputs, and "pair off,
 * outputs low" would solve the operating point too. 1 GOhm to VMID gives the plates of the idle
 * integrator a DC level.
-* The transient opens these paths (gf gains to 0). An inductor keeps the current of the operating point,
-* which the reset switches and an offset OTA set to about a microampere, and that current ramped both
-* integrators by up to 2 V/us under mismatch.
+* An inductor keeps the current of the operating point through a transient, so the transient starts
+* with the reset off, as the AC runs do, and these paths carry only leakage. With the reset on at t = 0 an
+* offset OTA set about a microampere in them, which ramped both integrators by up to 2 V/us.
 bd1p d1p 0 v = v(vcmi) + v(an1n) - 0.5*(v(an1p) + v(an1n))
 bd1n d1n 0 v = v(vcmi) + v(an1p) - 0.5*(v(an1p) + v(an1n))
 bd2p d2p 0 v = v(vcmi) + v(bn2n) - 0.5*(v(bn2p) + v(bn2n))
 bd2n d2n 0 v = v(vcmi) + v(bn2p) - 0.5*(v(bn2p) + v(bn2n))
-lf1p l_sum1p f1p 1e12
-lf1n l_sum1n f1n 1e12
-lf2p l_sum2p f2p 1e12
-lf2n l_sum2n f2n 1e12
-gf1p f1p d1p f1p d1p {gon}
-gf1n f1n d1n f1n d1n {gon}
-gf2p f2p d2p f2p d2p {gon}
-gf2n f2n d2n f2n d2n {gon}
+lf1p l_sum1p d1p 1e12
+lf1n l_sum1n d1n 1e12
+lf2p l_sum2p d2p 1e12
+lf2n l_sum2n d2n 1e12
 rh1p an1p l_vmid 1g noisy=0
 rh1n an1n l_vmid 1g noisy=0
 rh2p bn2p l_vmid 1g noisy=0
@@ -289,9 +285,6 @@ foreach pin sum1p sum1n sum2p sum2n outp outn o1p o1n o2p o2n
 end
 foreach pin o1p o1n outp outn
   alter ghz_$pin gain = $ghold
-end
-foreach path 1p 1n 2p 2n
-  alter gf$path gain = 0
 end
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 save outp outn
