@@ -31,7 +31,7 @@ def table(path, columns, rows):
     lines = [" ".join(["scale"] + columns)] + [" ".join("%.12e" % v for v in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
-if name == "ota_loop":
+if name == "ota":
     rows = []
     for i in range(161):
         f = 10 * 10 ** (i / 20)
@@ -45,7 +45,6 @@ if name == "ota_loop":
     if mode == "noise_units":
         total = math.sqrt(total)
     print("inoise_total = %.6e" % total)
-elif name == "ota_step":
     rows = []
     for edge in (1e-6, 2e-6):
         for i in range(601):
@@ -55,7 +54,7 @@ elif name == "ota_step":
             else:
                 x = max(0.5 - (2e7 if edge == 1e-6 else 3e7) * (t - edge - 1e-9), -0.5)
             rows.append((t, x))
-    if mode != "silent_ota_step":
+    if mode != "silent_step":
         table("step.txt", ["x"], rows)
     print("edge_0 = 1e-06\nedge_1 = 2e-06\nphase_width = 2.9e-07")
 elif name == "string_comparators":
@@ -123,12 +122,35 @@ def test_measure_known_answers(fake_run):
     assert all(isinstance(value, float) for value in params["thresholds_v"] + params["comparator_offsets_v"])
 
 
-@pytest.mark.parametrize("mode", ["crash_ota_loop", "crash_caps", "error_ota_step", "error_string_comparators",
+@pytest.mark.parametrize("mode", ["crash_ota", "crash_caps", "error_ota", "error_string_comparators",
                                   "noise_units"])
 def test_measure_fails_on_a_broken_deck(fake_run, monkeypatch, mode):
     monkeypatch.setenv("FAKE_MODE", mode)
     with pytest.raises(mb.BlockError):
         mb.measure(*fake_run)
+
+
+def test_one_ota_instance_serves_every_figure():
+    # with mismatch each instance is another draw, so loop gains, noise and slew must share one
+    instances = []
+    for name, _ in mb.DECK_LIST:
+        text = (mb.DECKS / f"{name}.sp").read_text().replace("\n+", " ")
+        for line in text.splitlines():
+            fields = line.split("$")[0].split()
+            if fields and fields[0][0] in "xX" and fields[-1] in ("ota", "houla_core", "loop_fixture"):
+                instances.append((name, fields[0], fields[-1]))
+    assert [(name, kind) for name, _, kind in instances] == [("ota", "ota")]
+
+
+def test_slew_transient_starts_out_of_reset():
+    # an inductor keeps the current of the operating point, and under the reset an offset OTA drives one
+    text = (mb.DECKS / "ota.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("vcrst "))
+    assert line.split("pwl(")[1].split()[:2] == ["0", "0"]
+
+
+def test_decks_run_one_at_a_time(fake_run):
+    assert mb.PARALLEL == 1
 
 
 def test_measure_fails_without_header(fake_run):
@@ -350,7 +372,7 @@ def test_log_with_an_error_fails(tmp_path):
 def test_stale_table_is_not_read(fake_run, monkeypatch):
     header, netlist, run_dir = fake_run
     mb.measure(header, netlist, run_dir)
-    monkeypatch.setenv("FAKE_MODE", "silent_ota_step")
+    monkeypatch.setenv("FAKE_MODE", "silent_step")
     with pytest.raises(mb.BlockError):
         mb.measure(header, netlist, run_dir)
 
@@ -359,3 +381,61 @@ def test_missing_simulator_fails(fake_run, monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(mb.BlockError):
         mb.measure(*fake_run)
+
+
+# COMPARATOR SEARCH
+# The deck's own search runs in ngspice on behavioural comparators whose flips are known, so both
+# brackets and the failure of a comparator that never flips can be seen in a fraction of a second.
+
+THRESHOLDS = (-0.1875, -0.0625, 0.0625, 0.1875)
+SEARCH_STEP = 0.128 / 2 ** 11
+
+
+def search_deck(path, flips):
+    text = (mb.DECKS / "string_comparators.sp").read_text()
+    search = text[text.index("* SEARCH"):text.index(".endc")]
+    lines = ["canned comparators"]
+    for k, flip in enumerate(flips):
+        lines.append(f"vdiff{k} diff{k} 0 dc 0")
+        if flip == "high":
+            lines.append(f"bq{k} q{k} 0 v = 1.8")
+        elif flip == "low":
+            lines.append(f"bq{k} q{k} 0 v = 0")
+        else:
+            lines.append(f"bq{k} q{k} 0 v = v(diff{k}) > {flip!r} ? 1.8 : 0")
+        lines.append(f"rq{k} q{k} 0 1k")
+    lines += [".control"] + [f"set th{k} = \"{threshold!r}\"" for k, threshold in enumerate(THRESHOLDS)]
+    lines += [search, ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_search(tmp_path, flips):
+    deck = search_deck(tmp_path / "search.sp", flips)
+    log = mb.run_decks([("search", deck)], tmp_path)["search"]
+    return mb.read_figures(log, [f"flip_{k}" for k in range(4)]), log.count("Initial Transient Solution")
+
+
+def test_search_inside_the_middle_bracket(tmp_path):
+    flips = [t + d for t, d in zip(THRESHOLDS, (0.0041, -0.0093, 0.0157, -0.0121))]
+    found, runs = run_search(tmp_path, flips)
+    assert runs == 9
+    for k, flip in enumerate(flips):
+        assert found[f"flip_{k}"] == pytest.approx(flip, abs=SEARCH_STEP)
+
+
+@pytest.mark.parametrize("shift", [0.0402, -0.0517])
+def test_search_falls_back_to_the_whole_bracket(tmp_path, shift):
+    flips = [t + d for t, d in zip(THRESHOLDS, (0.0041, shift, -0.0063, 0.0011))]
+    found, runs = run_search(tmp_path, flips)
+    assert runs == 9 + 11
+    for k, flip in enumerate(flips):
+        assert found[f"flip_{k}"] == pytest.approx(flip, abs=SEARCH_STEP)
+
+
+@pytest.mark.parametrize("stuck", [0.0702, -0.0661, "high", "low"])
+def test_comparator_that_never_flips_fails(tmp_path, stuck):
+    flips = [THRESHOLDS[0] + 0.002, THRESHOLDS[1], THRESHOLDS[2] - 0.003,
+             THRESHOLDS[3] + stuck if isinstance(stuck, float) else stuck]
+    with pytest.raises(mb.BlockError, match="comparator 3 reads"):
+        run_search(tmp_path, flips)
