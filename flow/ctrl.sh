@@ -16,6 +16,9 @@ mkdir -p "$work/home"
 export HOME="$work/home"
 export NUM_CORES=2
 
+# The stock flow would otherwise read its settings with /usr/bin/python3, whatever python3 CI set up.
+export PYTHON_EXE="${PYTHON_EXE:-$(command -v python3)}"
+
 # POST-CTS HOOK
 # The port delays follow the built tree, so the SDC is read again before the repair that the stock
 # CTS step was told to skip.
@@ -72,15 +75,18 @@ fi
 echo "flow: finished in $(( $(date +%s) - start )) s" >&2
 
 results="$work/results/sky130hd/ctrl/base"
-for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds"; do
+finish="$work/logs/sky130hd/ctrl/base/6_report.json"
+for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$finish"; do
     [ -f "$file" ] || { echo "flow: missing $file" >&2; exit 1; }
 done
 
 # TIMING AT EACH CORNER
-for corner in slow fast; do
+# The flow repairs at the slow and fast corners only, so the cold end of the slow range is timed too.
+for corner in slow fast cold; do
     case $corner in
         slow) lib="$cells/sky130_fd_sc_hd__ss_100C_1v60.lib" ;;
         fast) lib="$cells/sky130_fd_sc_hd__ff_n40C_1v95.lib" ;;
+        cold) lib="$cells/sky130_fd_sc_hd__ss_n40C_1v60.lib" ;;
     esac
     if ! HOULA_ODB="$results/6_final.odb" HOULA_SPEF="$results/6_final.spef" HOULA_LIB="$lib" \
          HOULA_SDC="$root/flow/ctrl.sdc" openroad -exit -no_init -threads "$NUM_CORES" "$run/sta.tcl" \
@@ -98,4 +104,5 @@ if ! HOULA_ODB="$results/6_final.odb" HOULA_DRC="$run/drc.rpt" \
 fi
 
 python3 "$root/flow/report.py" --slow "$run/timing_slow.rpt" --fast "$run/timing_fast.rpt" \
-    --drc "$run/drc.rpt" --checks "$run/checks.log"
+    --cold "$run/timing_cold.rpt" --drc "$run/drc.rpt" --checks "$run/checks.log" \
+    --finish "$finish"

@@ -1,6 +1,7 @@
-"""Slack, routing DRC and antenna figures of the routed control, read from the flow's reports."""
+"""Slack, routing DRC, antenna and size figures of the routed control, read from the flow's reports."""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -11,6 +12,14 @@ DRC_RECORD = re.compile(r"^\s*(violation type:|srcs:|bbox\s*=)")
 DRC_WRITTEN = "drc check written"
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 TOOL_TROUBLE = re.compile(r"\[(ERROR|WARNING|CRITICAL)|^Error:|^Warning:")
+
+# The finish metrics list the whole count and area twice, with and without fill, so the standard-cell
+# keys are read instead.
+FINISH_KEYS = {
+    "instance_count": "finish__design__instance__count__stdcell",
+    "cell_area_um2": "finish__design__instance__area__stdcell",
+    "die_area_um2": "finish__design__die__area",
+}
 
 
 class ReportError(Exception):
@@ -84,33 +93,69 @@ def antenna_count(log, name="checks"):
     return int(counts[0])
 
 
-def figures(slow, fast, drc, checks):
-    """The bench's figures from the four texts, worst of setup and hold at each corner."""
-    setup_slow, hold_slow = slacks(slow, "slow")
-    setup_fast, hold_fast = slacks(fast, "fast")
+def size(text, name="finish"):
+    """Standard-cell count, their area and the die area in um2 from the finish metrics."""
+    def unique(pairs):
+        keys = [key for key, _ in pairs]
+        for key in FINISH_KEYS.values():
+            if keys.count(key) > 1:
+                raise ReportError(f"{name}: {key} given {keys.count(key)} times")
+        return dict(pairs)
+
+    try:
+        metrics = json.loads(text, object_pairs_hook=unique)
+    except ValueError as error:
+        raise ReportError(f"{name}: not JSON ({error})") from None
+    if not isinstance(metrics, dict):
+        raise ReportError(f"{name}: not a table of metrics")
+
+    found = {}
+    for figure, key in FINISH_KEYS.items():
+        value = metrics.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ReportError(f"{name}: {key} reads {value!r}")
+        if not math.isfinite(value) or value <= 0:
+            raise ReportError(f"{name}: {key} is {value}")
+        found[figure] = value
+    if found["instance_count"] != int(found["instance_count"]):
+        raise ReportError(f"{name}: {found['instance_count']} instances")
+    found["instance_count"] = int(found["instance_count"])
+    found["cell_area_um2"] = float(found["cell_area_um2"])
+    found["die_area_um2"] = float(found["die_area_um2"])
+    if found["cell_area_um2"] > found["die_area_um2"]:
+        raise ReportError(f"{name}: cell area {found['cell_area_um2']} over the die area {found['die_area_um2']}")
+    return found
+
+
+def figures(slow, fast, cold, drc, checks, finish):
+    """The bench's figures from the six texts, worst of setup and hold at each corner."""
+    timing = {}
+    for corner, text in (("slow", slow), ("fast", fast), ("cold", cold)):
+        setup, hold = slacks(text, corner)
+        timing[corner] = {f"setup_slack_{corner}_ns": setup, f"hold_slack_{corner}_ns": hold,
+                          f"slack_{corner}_ns": min(setup, hold)}
     antenna = antenna_count(checks)
     violations = drc_count(drc)
     return {
-        "setup_slack_slow_ns": setup_slow,
-        "hold_slack_slow_ns": hold_slow,
-        "setup_slack_fast_ns": setup_fast,
-        "hold_slack_fast_ns": hold_fast,
-        "slack_slow_ns": min(setup_slow, hold_slow),
-        "slack_fast_ns": min(setup_fast, hold_fast),
+        **timing["slow"],
+        **timing["fast"],
+        **timing["cold"],
         "drc_violations": violations,
         "antenna_violations": antenna,
         "violations": violations + antenna,
+        **size(finish),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    for name in ("slow", "fast", "drc", "checks"):
+    for name in ("slow", "fast", "cold", "drc", "checks", "finish"):
         parser.add_argument(f"--{name}", required=True)
     args = parser.parse_args(argv)
 
     try:
-        found = figures(read(args.slow), read(args.fast), read(args.drc), read(args.checks))
+        found = figures(read(args.slow), read(args.fast), read(args.cold), read(args.drc), read(args.checks),
+                        read(args.finish))
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
