@@ -117,34 +117,28 @@ def size(text, name="finish"):
         if not math.isfinite(value) or value <= 0:
             raise ReportError(f"{name}: {key} is {value}")
         found[figure] = value
-    if found["instance_count"] != int(found["instance_count"]):
-        raise ReportError(f"{name}: {found['instance_count']} instances")
-    found["instance_count"] = int(found["instance_count"])
-    found["cell_area_um2"] = float(found["cell_area_um2"])
-    found["die_area_um2"] = float(found["die_area_um2"])
-    if found["cell_area_um2"] > found["die_area_um2"]:
-        raise ReportError(f"{name}: cell area {found['cell_area_um2']} over the die area {found['die_area_um2']}")
-    return found
+    count, cell_area, die_area = found.values()
+    if count != int(count):
+        raise ReportError(f"{name}: {count} instances")
+    if cell_area > die_area:
+        raise ReportError(f"{name}: cell area {cell_area} over the die area {die_area}")
+    return {"instance_count": int(count), "cell_area_um2": float(cell_area), "die_area_um2": float(die_area)}
 
 
 def figures(slow, fast, cold, drc, checks, finish):
     """The bench's figures from the six texts, worst of setup and hold at each corner."""
-    timing = {}
+    found = {}
     for corner, text in (("slow", slow), ("fast", fast), ("cold", cold)):
         setup, hold = slacks(text, corner)
-        timing[corner] = {f"setup_slack_{corner}_ns": setup, f"hold_slack_{corner}_ns": hold,
-                          f"slack_{corner}_ns": min(setup, hold)}
+        found[f"setup_slack_{corner}_ns"] = setup
+        found[f"hold_slack_{corner}_ns"] = hold
+        found[f"slack_{corner}_ns"] = min(setup, hold)
+
     antenna = antenna_count(checks)
     violations = drc_count(drc)
-    return {
-        **timing["slow"],
-        **timing["fast"],
-        **timing["cold"],
-        "drc_violations": violations,
-        "antenna_violations": antenna,
-        "violations": violations + antenna,
-        **size(finish),
-    }
+    found.update(drc_violations=violations, antenna_violations=antenna, violations=violations + antenna)
+    found.update(size(finish))
+    return found
 
 
 def main(argv=None):
