@@ -13,7 +13,12 @@ vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 48.328125n 97.65625n 8)
 xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 code0 valid ready houla
 
 .save i(vdd) i(vrefp) i(vrefn)
-.tran 1n 6u
+
+* SOLVER
+* KLU and a 20 ns step ceiling in place of the 1 ns that the step size implied. Once the clock stops,
+* nothing moves faster than the settling that the window waits for.
+.options klu
+.tran 1n 6u 0 20n
 
 .control
 run
