@@ -95,14 +95,15 @@ def main():
         return 1
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
 
+    # The sign-off counts one simulator a job, so the runs go one after another.
     runs = []
     for index, vin_frac in enumerate(FRACTIONS):
         trace = run_dir / f"codes_{index}.txt"
         path = run_dir / f"convert_{index}.sp"
         path.write_text(deck(vin_frac, header, netlist, trace))
-        log = open(run_dir / f"convert_{index}.log", "w")
-        runs.append((vin_frac, trace, subprocess.Popen(["ngspice", "-b", str(path)], stdout=log,
-                                                       stderr=subprocess.STDOUT, cwd=run_dir)))
+        with open(run_dir / f"convert_{index}.log", "w") as log:
+            code = subprocess.call(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+        runs.append((vin_frac, trace, code))
 
     failed = False
     model_dir = run_dir / "model"
@@ -114,8 +115,8 @@ def main():
         failed = True
 
     results = []
-    for vin_frac, trace, process in runs:
-        if process.wait() != 0:
+    for vin_frac, trace, code in runs:
+        if code != 0:
             print(f"agree: ngspice failed at {vin_frac:+.2f}", file=sys.stderr)
             failed = True
             continue

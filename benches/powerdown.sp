@@ -8,6 +8,9 @@ HOULA power-down current, clock held, logic on kit-cell transistors
 .include benches/common/macro_sources.spice
 .include top/houla.spice
 .include top/ctrl_gates_wrap.spice
+* CLOCK THROUGH KIT INVERTERS
+xclk1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
+xclk2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 48.328125n 97.65625n 8)
 
 xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 code0 valid ready houla

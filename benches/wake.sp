@@ -31,6 +31,9 @@ HOULA wake-up from power-down with RST held
 .param trim_code=8
 .include benches/common/macro_sources.spice
 .include top/houla.spice
+* CLOCK THROUGH KIT INVERTERS
+xclk1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
+xclk2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 vclk clk_src 0 0
 
 * PHASES, RESET HELD

@@ -21,10 +21,7 @@ rinp inp_src inp 1k
 vinn inn_src 0 pwl(0 {vcm_in-vin_frac/2} {t_step} {vcm_in-vin_frac/2} {t_step+1n} {vcm_in-vin_final/2})
 rinn inn_src inn 1k
 
-* CLOCK THROUGH KIT INVERTERS
-* Each deck defines clk_src.
-xclk1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
-xclk2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
+* Each deck drives clk.
 
 * POWER-DOWN RELEASE
 vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
