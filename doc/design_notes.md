@@ -117,8 +117,16 @@ schematic simulations at the corner named.
 ## N12. OTA output common mode low
 - Seen in the stability bench at tt: the output common mode 23 mV below VMID.
 - Cause: the CMFB diode was narrower than the CMFB device, so their thresholds differed.
-- Fix: the diode is a copy of the CMFB device and the loads were trimmed to 2.2 um. The offset left is
-  10 to 20 mV (wake bench), well inside the output swing.
+- Fix: the diode is a copy of the CMFB device and the loads were trimmed to 2.2 um.
+- Later, on the extracted OTA: the settle bench reads the output common mode at reset release as
+  0.877 V at tt and 0.830 V at fast_hot (23 and 70 mV under VMID), against 0.895 V on the schematic
+  at tt. The earlier layout read 0.860 V at tt, and the wake bench's steady figure was 0.847 V. Most
+  of the deficit therefore comes with the layout's wiring on the switched CMFB capacitors, not with
+  the load split, which the schematic shows close to balanced. We keep the split: the loop swings
+  each output by at most about 0.2 V, the saturation margin of the second stage stays over 160 mV
+  (stability bench), and the comparators are checked where they really work. The offset bench now
+  drives the signal inputs at VMID - 80 mV, the low end of what the OTA delivers, with the
+  thresholds about VMID.
 
 ## N13. OTA gain and margin of the first cut on low-Vt loads
 - Seen in the stability bench: 60.5 dB of DC gain and 65 deg of phase margin at fast_hot.
@@ -147,15 +155,24 @@ schematic simulations at the corner named.
   must be resized with the OTA.
 
 ## N16. Integrator 2 step on the extracted OTA
-- Seen in the settle bench at slow_hot: the x2 step from reset reads -247.6 mV on the extracted OTA
-  against -249.6 mV on its schematic, and x2 sits at 7.7 mV just before its first phase against
-  0.2 uV. The crossings run reads -246.2 to -247.7 mV.
-- Cause: not isolated. The layout routes every net on its own metal3 track across one long channel,
-  so coupling between the OTA outputs and the Cf2 plate tracks while x2 is held is the first
-  suspect.
-- Fix: none yet. The project row holds the step within 2 % of -250 mV and is met (worst -246.2 mV at
-  the crossings), and the loop tolerates far larger errors in its second integrator. A layout with the
-  Cf2 plate tracks shielded from the outputs is the next step.
+- Seen: in the settle bench at slow_hot, the x2 step from reset read -247.6 mV on the extracted OTA
+  against -249.6 mV on its schematic, and x2 sat at 7.7 mV just before its first phase. The step-match
+  bench put the difference at 0.84 to 1.25 % over the four corners (1.15 % at tt).
+- Cause 1: RST released Cf2's output plates while the OTA still drove them (N24).
+- Cause 2: couplings in the OTA's wiring without a partner of equal size on the other side. Every net
+  ran on its own track and the drops of neighbouring switches ran side by side, so a p net met other
+  neighbours than its n partner: cf1p to sum2n 3.40 fF against nothing, inni to sum2p 2.72 fF
+  against 0.10 fF, inni to xp 8.56 fF against 0.24 fF. During integrator 1's phase the output swing
+  reached integrator 2's held summing node through these.
+- Fix: the p and n tracks of each pair lie side by side between vss shield tracks, both tracks of a
+  pair have the same length, grounded fences run between switch drops and between capacitors, the
+  second stage's gate taps are mirror images, and the outputs run at the bottom of the channel with
+  the Cf plates at the top. Placement and devices are unchanged. The largest one-sided coupling left
+  on the differential path is 0.8 fF. The OTA grew from 15,561 to 18,115 um2 and its wiring from
+  1,237 to 1,816 fF, and the phase margins fell by at most 1.9 deg (stability bench, every corner).
+- Step-match bench (extracted against schematic, `signoff sim`, layout of this revision): 0.215 % at
+  tt, 0.166 % at slow_cold, 0.152 % at slow_hot and 0.198 % at fast_hot, held by the project row
+  ota_match_step_int2 at 0.5 %.
 
 ## N17. Worst string level over 20 mismatch samples
 - Seen in the string bench with 20 mismatch samples: the worst of the 64 levels over the trim codes
@@ -220,3 +237,60 @@ schematic simulations at the corner named.
 - Seen while setting up the OpenROAD flow: the stock flow reads the clock period of the SDC for
   synthesis as picoseconds, so 97.656 ns would have been taken as 97.656 ps.
 - Fix: ABC_CLOCK_PERIOD_IN_PS = 97656 in flow/config.mk.
+
+## N24. Integrator 2 reset released under a driven plate
+- Seen on the extracted OTA at slow_hot: x2 read +7.43 mV at the end of slot 0 and -240.1 mV after
+  the first phase B, against -250 mV.
+- Cause: RST opened the short across Cf2's output plates on the edge where P2 fell, while the OTA
+  still drove those plates open loop with its inputs floating since slot 15.
+- Fix: in every reset sample P2 falls with P2E at the start of slot 15, so the OTA has left Cf2 a slot
+  before RST opens. The logic bench checks the new slot table, the core model flags a release less
+  than a slot after both phases fell, and a case with the old timing must fail the logic bench. The
+  settle bench (extracted OTA, `signoff sim`) now reads 0.012 mV for x2 at release at tt and 0.017 mV
+  at fast_hot, and the release bench 0.060 mV at slow_hot.
+
+## N25. Settling read against the settled value
+- Seen: the settling figure compared x at 250 ns with x 42 ns later, so a slow tail would read small.
+  A first variant took the settled value from a second run with every slot ten times as long; it read
+  0.35 % at tt on the schematic. A second run with only the phases held, at a 5 ns step ceiling in the
+  held stretch, read 0.32 %.
+- Cause: neither was settling. The long slots changed the state entering each phase, and the 5 ns
+  ceiling moved x1 by 0.15 % at tt on its own, which is within ngspice's default tolerances. With a
+  0.5 ns ceiling the held run follows the normal run to 0.005 mV up to 290 ns, and then drifts by
+  about 0.06 mV/us through switch leakage.
+- Fix: one run in which each of the three phases is held 1 us longer, at the 0.5 ns ceiling. The
+  settled value is the line through the last 400 ns of the phase, read back at 250 ns. The settle
+  bench (extracted OTA) reads 0.0031 % at tt and 0.0013 % at fast_hot. The run costs about 2.5 times
+  the old one.
+
+## N26. Cost of the whole-macro runs
+- Seen: one convert run at tt and +0.8 of full scale with the deck of the previous revision took
+  41 min of CPU on this machine with about ten other simulations running, and 9 us of it on one
+  thread 178 s of CPU for 5,781 accepted time points. Load, factor and solve took 73 %, 10 % and 3 %
+  of the time, with 4.2 Newton iterations a point. Neither trtol = 14, itl4 = 30 nor vntol = 10 uV
+  changed the point count, and Gear integration raised it by a third.
+- Cause: breakpoint restarts. After a breakpoint ngspice starts again from a tenth of the gap to the
+  next one, so every 0.5 ns clock edge of the pulse source, and every 0.2 ns edge of the bridges,
+  cost 12 to 20 points. The median step was 80 ps, and 15 of the 16 clock edges of a sample move no
+  phase at all. The conversion took 542 points a sample.
+- Fix: the clock of the RTL runs is a sine with one breakpoint 0.2 ns after each crossing, and
+  bypass skips idle devices. The 9 us window took 3,860 points and 72 s, the RTL sees every clock
+  edge 0.98 ns after the pulse's, against 0.92 ns before, without jitter, and a sample takes 289
+  points. A sine without the breakpoints saw edges up to 7 ns late. The digital clock sources of
+  XSPICE (d_osc, d_source) made Icarus report time reversals and were not used.
+- Side by side on this machine at tt and +0.8, the previous deck and this one were run together.
+  The figures are in the README under Run time.
+
+
+## N27. Comparator thresholds at the OTA's output common mode
+- Seen in the offset bench with the signal inputs at VMID - 80 mV and the thresholds about VMID
+  (`signoff sim`, schematic): comparators 1 to 4, whose thresholds are equal, read 0.03 mV, but
+  comparator 5, whose thresholds are 20 mV apart, read 41.3 mV at tt and 40.2 mV at slow_hot.
+- Cause: each input pair of the comparator pairs a signal gate with a threshold gate. With the signal
+  80 mV lower, the threshold devices carry more current and more transconductance, so a threshold
+  difference weighs about twice a signal difference. In the macro the thresholds seen by the loop are
+  therefore wider than the string's taps by up to that factor, depending on the output common mode.
+- Fix: none yet. The row comparator_threshold_step is pending with these figures. The mends to weigh
+  are a common-mode level shift of the thresholds to the OTA's output common mode, or an OTA common
+  mode brought to VMID (N12). The model bench still reads its thresholds at VMID, so the model rows do
+  not see this.
