@@ -13,7 +13,12 @@ vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 48.328125n 97.65625n)
 xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 code0 valid ready houla
 
 .save i(vdd) i(vrefp) i(vrefn) v(vdd) v(refp_src) v(refn_src) v(ready)
-.tran 1n 9.7u
+
+* SOLVER
+* KLU, and the run ends with the window. The 1 ns step ceiling stays, because a 5 ns ceiling read the
+* power 0.2 uW low, and a 20 ns ceiling did so even with 0.8 ns steps inside the window.
+.options klu
+.tran 1n 9.5625u 0 1n
 
 * AVERAGES OVER TWO SAMPLES
 * READY must be up before the window opens, or the loop is not converting and no figure is printed.
