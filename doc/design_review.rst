@@ -234,3 +234,69 @@ the row stands in ``signoff/pending`` and the table says so.
        before the tail turns on (Design notes, N4). The same 30 mV reads 29.8 mV.
      - Project row ``comparator_threshold_step``: a fifth comparator in the offset bench with its
        thresholds 20 mV apart must read 19.5 to 20.5 mV at every corner.
+   * - M1
+     - RST opened Cf2's output-plate short on the edge where P2 fell, with the OTA still driving the
+       plates open loop. On the extracted OTA at slow_hot x2 started at +7.43 mV and read -240.1 mV
+       after the first phase B, and the step row, taken from that start, read -247.5 mV.
+     - serious
+     - In every reset sample P2 falls with P2E at the start of slot 15, a slot before RST opens
+       (``rtl/ctrl.sv``, the logic bench's slot table, the core model's release check, the settle
+       bench's phase sources).
+     - Logic bench and ``tests/cases/late_p2_in_reset.patch``, which must fail it. Project rows
+       ``settle_release_int1``/``_int2`` (1 mV) and ``settle_state_int1``/``_int2`` (1 %) at every
+       corner, and ``release_mismatch_int1``/``_int2`` with 10 mismatch samples at tt and slow_hot.
+       The agree and convert rows rerun in CI.
+   * - M2
+     - One-sided couplings in the drawn OTA: cf1p to sum2n 3.40 fF with no partner, inni to xp
+       8.56 fF against 0.24 fF from inpi to xn. The extracted x2 step was 0.84 to 1.25 % short of
+       the schematic's.
+     - minor
+     - Each p/n pair on adjacent tracks between vss shields, grounded fences between switch drops
+       and capacitors, mirrored second-stage taps (``layout/ota.tcl``). Design note N16 restated.
+     - Project row ``ota_match_step_int2`` (bench ``benches/ota_match.py``, extracted against
+       schematic, 0.5 %) at every corner, and ``tests/test_ota_match.py``.
+   * - M3
+     - The settling figure compared x at 250 ns with x 42 ns later, so a 0.5 % tail with a 500 ns
+       time constant read 0.024 %.
+     - minor
+     - The settle bench holds each phase 1 us longer and compares x at 250 ns with the line
+       through the last 400 ns of the held phase, read back at 250 ns (Design notes, N25).
+     - settling row at every corner.
+   * - M4
+     - The output common mode sits 53 to 76 mV under VMID, and the comparator offset rows ran at
+       VMID.
+     - minor
+     - The load split is kept: on the schematic the common mode is 5 mV under VMID, so the layout's
+       CMFB wiring carries most of the deficit (Design notes, N12). The offset bench drives the
+       signal inputs at VMID - 80 mV. There the 20 mV threshold step reads about 40 mV, because the
+       threshold pair outweighs the signal pair (Design notes, N27). Not mended yet.
+     - Offset rows at every corner they name. ``comparator_threshold_step`` is pending in
+       ``signoff/pending`` with its figures.
+   * - M5
+     - Model and trim tests passed with the white noise's pi/2 left out, offsets of either sign or
+       none, no finite-gain leak, ``settled()`` returning its target, the trim without its code-8
+       correction and a 0.35 % reject limit. Four OTA instances served one seed.
+     - minor
+     - Known answers in ``tests/test_model.py`` and ``tests/test_trim.py`` (leak 0.9990, a 1 MHz
+       unity frequency, the code picked for four parts away from ties, +1.70 % passing and +1.85 %
+       rejected). The model bench takes every OTA figure of a seed from one fixture
+       (``benches/model/ota.sp``), and the trim document gives the reach of -1.72 % to +1.78 %.
+     - Each planted bug was run by hand against the tests and fails at least one of them.
+       ``tests/test_model_blocks.py`` runs the comparator search on known flips and stuck parts.
+   * - M6
+     - CI cost 414 min of CPU and 57 min on 8 cores, a whole-macro run 15 min of CPU on an idle
+       thread, and the agree bench started 16 simulators on 8 cores.
+     - serious
+     - The long decks clock the RTL with a sine that has one breakpoint an edge, and bypass idle
+       devices (Design notes, N26). The agree bench runs its decks in turn. The power bench runs on
+       KLU and stops at its window, the power-down bench on KLU with a 20 ns ceiling.
+     - Side-by-side run in the README: a whole-macro run at 0.46 of the previous deck's CPU, its mean
+       one code away. The 200 min and 30 min aims of the whole CI are not met yet.
+   * - M7
+     - The README gave the synthesis count for the routed control, the datasheet put both slack
+       figures at tt, ss_n40C_1v60 was not timed, nothing said that PD must be high through
+       power-up, and ``.ci/run`` checked PyYAML without installing it.
+     - minor
+     - Routed figures from the finish report, the Liberty corner named for every slack figure, the
+       cold corner timed, PD at power-up in the datasheet's pin table, PyYAML installed.
+     - Project row ``flow_slack_cold`` and ``tests/test_flow.py`` (cold report, finish figures).

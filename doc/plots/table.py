@@ -57,6 +57,11 @@ def limit(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
+# the flow times its own Liberty corners, so its slack rows name those instead of the sign-off corner
+LIBERTY = {"flow.slack_slow_ns": "ss_100C_1v60 Liberty", "flow.slack_fast_ns": "ff_n40C_1v95 Liberty",
+           "flow.slack_cold_ns": "ss_n40C_1v60 Liberty"}
+
+
 def worst(row, values):
     """The value nearest its limit, and where it was taken."""
     def margin(item):
@@ -96,6 +101,7 @@ def table(values_csv, run):
                 raise SystemExit(f"row {name} has no figure in {values_csv}")
             found, about, reference = values[name], row.get("about", name).split(". ")[0], row
         value, where = worst(reference, found)
+        where = LIBERTY.get(reference.get("figure"), where)
         stretch = " (stretch)" if row.get("stretch") and "stretch" not in about else ""
         lines.append(f"| {about}{stretch} | {limit(reference)} | {value:.4g} | {where} | {source(reference)} |")
     return "\n".join(lines)

@@ -79,8 +79,8 @@ nominal devices. The datasheet lists every row, the mismatch rows among them.
 | pd_current | 1.05 uA (fast_hot) | transistors | 2 uA | 0.95 uA |
 | logic_bench, failed checks | 0 | RTL in Icarus | 0 | |
 | logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | |
-| flow_slack_slow (ss, 100 C, 1.60 V, 5 % derate) | 0.432 ns (hold) | routed netlist | at least 0 | 0.432 ns |
-| flow_slack_fast (ff, -40 C, 1.95 V, 5 % derate) | 0.173 ns (hold) | routed netlist | at least 0 | 0.173 ns |
+| flow_slack_slow (ss_100C_1v60 Liberty, 5 % derate) | 0.432 ns (hold) | routed netlist | at least 0 | 0.432 ns |
+| flow_slack_fast (ff_n40C_1v95 Liberty, 5 % derate) | 0.173 ns (hold) | routed netlist | at least 0 | 0.173 ns |
 | flow_violations, routing DRC and antenna | 0 | routed netlist | 0 | |
 | ota_dc_gain (OTA alone, signoff/ota.toml) | 64.8 dB (slow_hot) | transistors | at least 60 dB | 4.8 dB |
 | ota_sat_margin (project) | 166 mV (slow_cold) | transistors | at least 50 mV | 116 mV |
@@ -100,12 +100,43 @@ The planted faults were each caught in that run: the Miller capacitors at a tent
 23.2 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
 sub-string one unit low on the main string takes the SNDR to 49.0 to 52.5 dB in all 20 model runs.
 
-The settle bench's x2 step is 1.4 % short of -250 mV on the extracted OTA, against 0.2 % on its
-schematic (Design notes, N16). The SNDR meets the stretch goal of 78 dB at tt and slow_cold but not
-at the hot corners, where the OTA's estimated noise is largest. The main string went from three to
-five strips a unit in this revision, which brought string_tap_tau under 10 ns at every corner and
-raised the active power from 346.6 to 372.4 uW (Design notes, N5). The crossings of the
-specification's ranges are in doc/crossings.md.
+The SNDR meets the stretch goal of 78 dB at tt and slow_cold but not at the hot corners, where the
+OTA's estimated noise is largest. The crossings of the specification's ranges are in doc/crossings.md.
+
+## Changes since that CI run
+
+The table above is the last complete CI run. This revision changed the reset timing, the OTA's wiring,
+the settle bench's measurement, the model bench's OTA fixture and the long decks' clock, and its own
+CI run had not finished when these figures were written. The figures below come from `signoff sim`
+of one bench at the corner named (extracted OTA, other blocks schematic), and the new rows run at
+every corner in CI.
+
+| Row or figure | Figure | Run | Limit |
+|---|---|---|---|
+| settle_release_int1 and _int2, state left by reset (project) | 0.0019 and 0.012 mV (tt), 0.0033 and 0.046 mV (slow_cold), 0.0028 and 0.017 mV (fast_hot) | settle | 1 mV |
+| release_mismatch_int1 and _int2 (project, 10 samples at tt and slow_hot) | 0.0052 and 0.060 mV at slow_hot, nominal; the samples run in CI | release | 1 mV |
+| settle_state_int1 (project) | -500.74 mV (tt), -499.83 mV (slow_cold), -499.91 mV (slow_hot), -501.87 mV (fast_hot) | settle | -500 mV within 1 % |
+| settle_state_int2 (project) | -250.15 mV (tt), -249.75 mV (slow_cold), -249.84 mV (slow_hot), -250.74 mV (fast_hot) | settle | -250 mV within 1 % |
+| settling, against the held phase's settled value | 0.0031 % (tt), 0.0094 % (slow_cold), 0.0135 % (slow_hot), 0.0013 % (fast_hot) | settle | 0.1 % |
+| ota_match_step_int2, x2 step extracted against schematic (project) | 0.403 % (tt, this revision's settle deck) | ota_match | 0.5 % |
+| flow_slack_cold, ss_n40C_1v60 Liberty (project) | 0.293 ns | flow | at least 0 |
+| comparator_threshold_step (project), signal inputs at VMID - 80 mV | 41.3 mV (tt), 40.2 mV (slow_hot): missed, pending | offset | 20 mV within 0.5 mV |
+| convert_tt at +0.8 | 3.6016 mean code, 0.039 % FSR | convert | 1 % FSR |
+
+- Reset release: RST used to open Cf2's output plates on the edge where P2 fell, with the OTA still on
+  them. P2 now falls with P2E in every reset sample, a slot before RST opens (Design notes, N24).
+- Settling: the settle bench holds each of its three phases 1 us longer and compares x at 250 ns with
+  the line through the last 400 ns of the held phase, read back at 250 ns, so a slow tail counts and
+  steady switch leakage does not (Design notes, N25). The old comparison with x 42 ns later read
+  0.00004 % at tt.
+- Output common mode: 0.877 V at tt and 0.830 V at fast_hot at reset release, 23 to 70 mV under VMID
+  (settle bench). The load split is kept and the offset bench runs at VMID - 80 mV (Design notes, N12).
+  There the threshold pair outweighs the signal pair, so the 20 mV threshold step reads about 40 mV
+  (Design notes, N27). That row is pending and the comparator is not yet mended.
+- The model bench takes every OTA figure of a seed from one OTA instance on one fixture. Its slew
+  reads 4.24e7 V/s at tt against 3.76e7 V/s from the whole core before, a difference not yet
+  explained. Samples 1 and 2 read 78.5 to 78.7 dB SNDR at tt and 77.5 to 77.8 dB at fast_hot
+  (`signoff sim`, 2 samples each).
 
 ## Model and trim
 
@@ -132,7 +163,10 @@ all 16 comparator words, the trim decode, five 128-code conversions against an i
 conversion and a stopped clock (about 134,000 checks). A separate reset test counts outputs left X or Z
 after power-up and reset. flow/ctrl.sh runs the kit's stock OpenROAD flow (sky130hd) and times the
 routed netlist at the slow and fast Liberty corners with its extracted parasitics and a 5 % derate.
-The design has 100 cells (1,164 um2) on a 70 um square die.
+Routed, the control of this revision has 203 instances and 1,742.9 um2 of cells on a 5,160 um2 die
+(finish report of the flow run of this revision, `signoff sim`); the control before the reset repair
+had 193 instances and 1,702.9 um2 on 4,939 um2, and synthesis alone gives about 100 cells. The flow
+also times the ss_n40C_1v60 Liberty corner, the cold end of the range (0.293 ns, same run).
 
 ## Release check
 
@@ -148,8 +182,10 @@ The OTA core with its SC CMFB and sharing switches is drawn by layout/ota.tcl fr
 device generators (picture by layout/plot.py). The transistors stand in two rows, NMOS below and
 low-Vt PMOS above, with one metal3 track for each net in the channel between them and the ten MIM
 capacitors beside it. The input pair is common-centroid (A B B A between shorted dummies), and so are
-the first-stage loads. It covers 15,561 um2 (`signoff run signoff/ota.toml`, figure ota.area_um2),
-with 1,237 fF of extracted wiring capacitance. That run passes DRC (KLayout and Magic), LVS and the
+the first-stage loads. Each p/n pair of nets runs on adjacent tracks between vss shields, with
+grounded fences between switch drops and capacitors, so every coupling on the differential path has a
+partner of equal size (Design notes, N16). It covers 18,115 um2 (`signoff run signoff/ota.toml`,
+figure ota.area_um2), with 1,816 fF of extracted wiring capacitance. That run passes DRC (KLayout and Magic), LVS and the
 OTA's own row, a DC gain of at least 64.8 dB (slow_hot) against 60 dB, and LVS catches the planted
 missing contact. The rows with cell = "ota" (settling, pm_int1, pm_int2, pm_cmfb) and every other
 bench that holds the OTA simulate its extracted netlist (capacitance only).
@@ -195,13 +231,31 @@ run now takes 15 min of CPU, over the 10 min that the plan allows (Design notes,
 agree benches allow 90 min.
 
 The whole of `.ci/run` on a clean clone at commit 0fbac81 took 56.8 min wall and 414 min of CPU on
-this 8-core machine. That is the package set-up, pytest, then `signoff run` on signoff/houla.toml
-(14 whole-macro runs, 20 model runs, the mismatch samples, the logic bench, the OpenROAD flow and
-the three planted faults, the string tap fault adding 20 more model runs) and on signoff/ota.toml
-(layout checks and the planted contact fault). The specification's rows took 2,940 s and the faults
-443 s of that run. One model run costs about 75 to 90 s of CPU in its block simulations and under 1 s
-in the model itself, and one flow run about 2 min of CPU. On a 2-core machine CI would need about
-3.5 hours. The CI aim of 30 minutes is not met, because the whole-macro runs set its length.
+this 8-core machine.
+
+Profiling in this revision (Design notes, N26) found that breakpoint restarts at the clock and bridge
+edges set the step, not the step ceiling or the solver. The long decks now clock the RTL with a sine
+that has one breakpoint after each crossing, and skip idle devices (bypass). Side by side on this
+8-core machine, one thread each, at tt and +0.8 of full scale:
+
+| Deck | Time points | CPU | Mean of 128 codes |
+|---|---|---|---|
+| previous revision (commit 60b21b9) | 74,594 | 2,530 s | 3.6094 |
+| this revision | 45,454 | 1,169 s | 3.6016 |
+
+The ratio is 0.46, and the mean differs by one code in 128 (the reset repair and the OTA's new wiring
+changed too). The machine was slower than in earlier runs: the same old deck took 15.2 min of CPU
+on an idle machine before. Other benches at one corner, from `signoff sim` on this machine while
+other runs shared it: settle 248 s (tt, about 2.5 times its old cost because of the held phases),
+release 46 s, ota_match about 110 s a corner, the model bench 115 to 165 s a sample (string and
+comparator search 80 to 123 s of it), power 889 s at tt (1,606 s before), powerdown 45 s at
+fast_hot (492 s before), flow about 250 s.
+
+The agree bench now runs its three decks one after another, so one job starts one simulator, and
+each bench's time-out is at least 1.5 times what these runs measured. The CI time of this revision
+was not measured: at about 20 min of CPU a whole-macro run, its 14 runs alone come to about 280 min,
+over the 200 min of CPU that would let CI land on 2 cores, and the agree jobs set a wall time of
+about an hour on 8 cores, over the 30 min aim. Neither aim is met yet.
 
 ## Documents
 

@@ -16,7 +16,7 @@ gain-trim taps. A decimation filter is not part of the macro.
 | REFP, REFN | analog in | reference, 1.4 V and 0.4 V (1.0 V differential) |
 | IBIAS | analog in | 10 uA bias current sunk by the macro, opened in power-down |
 | CLK | digital in | 10.24 MHz clock |
-| PD | digital in | high for power-down, asynchronous assertion |
+| PD | digital in | high for power-down, asynchronous assertion; must be high from power-up until VDD and CLK are good, or the control may hold all four phases high for a slot and flag codes valid without a wake sequence |
 | TRIM[3:0] | digital in | static gain-trim code, 8 untrimmed |
 | CODE[2:0] | digital out | number of comparators high, 0 to 4 (2 is zero) |
 | VALID | digital out | high for one clock with every new code |
@@ -85,8 +85,8 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | Whole circuit from power-down release through its wake sequence, mean of the first 128 valid codes at the trim points of +-80% of full scale (transistors) | at most 1 % FSR | 0.2344 | tt vin_frac=-0.8 | transistors, OTA extracted |
 | Self-checking RTL testbench around the model of the analog core, failed checks | at most 0 | 0 | tt | RTL (Icarus) |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | tt | RTL (Icarus) |
-| Worst setup or hold slack of the routed control logic, slow corner, 5% derate | at least 0 ns | 0.4315 | tt | routed netlist (OpenROAD) |
-| Worst setup or hold slack of the routed control logic, fast corner, 5% derate | at least 0 ns | 0.1732 | tt | routed netlist (OpenROAD) |
+| Worst setup or hold slack of the routed control logic, slow corner, 5% derate | at least 0 ns | 0.4315 | ss_100C_1v60 Liberty | routed netlist (OpenROAD) |
+| Worst setup or hold slack of the routed control logic, fast corner, 5% derate | at least 0 ns | 0.1732 | ff_n40C_1v95 Liberty | routed netlist (OpenROAD) |
 | Routing DRC and antenna violations of the routed control logic | at most 0 | 0 | tt | routed netlist (OpenROAD) |
 | Worst DAC level against its ideal ratio over all 16 trim codes, ppm of full scale (schematic) | at most 100 ppm | 16.97 | slow_hot | schematic |
 | Worst +-t/2 level against t/2 over all 16 trim codes, ppm of full scale (schematic) | at most 100 ppm | 18.32 | slow_hot | schematic |
