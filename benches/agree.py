@@ -1,7 +1,6 @@
 """Three whole-macro runs from reset at 0 and +-50% of full scale against the behavioural model."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,25 +13,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import codes  # noqa: E402
 import houla  # noqa: E402
+from decks import inline  # noqa: E402
 
 FRACTIONS = (0.0, 0.5, -0.5)
 TRIM_CODE = 8  # as benches/convert.sp
 FULL_SCALE_V = 1.0
 CODE_SPAN = 4  # codes 0 to 4 span the full-scale range
-INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
-
-
-def inline(path):
-    """The file with its project includes expanded, as signoff does for plain decks."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = INCLUDE.match(line.strip())
-        if match:
-            target = match.group(1).strip("\"'").replace("$ROOT", str(ROOT))
-            lines.extend(inline(ROOT / target if not os.path.isabs(target) else target))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
 
 
 def label(vin_frac):

@@ -7,12 +7,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from decks import inline  # noqa: E402
 DECK = ROOT / "benches" / "settle.sp"
 SCHEMATIC = ROOT / "cells" / "ota.spice"
 FIGURE = "step_int2_mv"
 MARGIN_S = 5e-9  # past the last sample the figure reads, ten time steps of the deck's 0.5 ns
 
-INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 LET = re.compile(r"^let\s+(\w+)\s*=\s*(.+)$", re.IGNORECASE)
@@ -28,19 +29,6 @@ SCHEMATIC_NAMES = ("xm1p", "xm1n", "xmtail", "xm6p", "xm6n")  # in cells/ota.spi
 
 class BenchError(Exception):
     pass
-
-
-def inline(path):
-    """The file with its project includes expanded, as signoff does for plain decks."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = INCLUDE.match(line.strip())
-        if match:
-            target = match.group(1).strip("\"'").replace("$ROOT", str(ROOT))
-            lines.extend(inline(target if os.path.isabs(target) else ROOT / target))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
 
 
 # NETLIST SUBSTITUTION
