@@ -27,6 +27,9 @@ xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 co
 .options klu bypass=1
 .tran 20n 107.5u
 .control
+* With the RTL's code model in the circuit ngspice lowers trtol from 7 to 1 for every device. xtrtol
+* gives the analog part its default truncation-error control back (Design notes, N29).
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -93,45 +93,50 @@ xloadqb5 qb5 0 0 vdd vdd qb5_load sky130_fd_sc_hd__inv_1
 save q1 q2 q3 q4 q5
 
 * BRACKET
-* Every comparator must be low at -64 mV and high at +64 mV, or the search has nothing to find.
-foreach level -0.064 0.064
-  alter vdiff1 dc = $level
-  alter vdiff2 dc = $level
-  alter vdiff3 dc = $level
-  alter vdiff4 dc = $level
-  alter vdiff5 dc = $level
+* Comparators 1 to 4 must be low at -64 mV and high at +64 mV, or the search has nothing to find.
+* Comparator 5 flips near +20 mV, or further out while its threshold pair outweighs the signal pair
+* (Design notes, N27), so its bracket is 20 mV +-128 mV.
+foreach side -1 1
+  let level = $side * 0.064
+  alter vdiff1 dc = $&level
+  alter vdiff2 dc = $&level
+  alter vdiff3 dc = $&level
+  alter vdiff4 dc = $&level
+  let level = 0.02 + $side * 0.128
+  alter vdiff5 dc = $&level
   tran 0.05n 45n
   let q = v(q1)[length(v(q1)) - 1]
-  if (q > 0.9) ne ($level > 0)
+  if (q > 0.9) ne ($side > 0)
     echo "comparator 1 is not bracketed by +-64 mV"
     quit 1
   end
   let q = v(q2)[length(v(q2)) - 1]
-  if (q > 0.9) ne ($level > 0)
+  if (q > 0.9) ne ($side > 0)
     echo "comparator 2 is not bracketed by +-64 mV"
     quit 1
   end
   let q = v(q3)[length(v(q3)) - 1]
-  if (q > 0.9) ne ($level > 0)
+  if (q > 0.9) ne ($side > 0)
     echo "comparator 3 is not bracketed by +-64 mV"
     quit 1
   end
   let q = v(q4)[length(v(q4)) - 1]
-  if (q > 0.9) ne ($level > 0)
+  if (q > 0.9) ne ($side > 0)
     echo "comparator 4 is not bracketed by +-64 mV"
     quit 1
   end
   let q = v(q5)[length(v(q5)) - 1]
-  if (q > 0.9) ne ($level > 0)
-    echo "comparator 5 is not bracketed by +-64 mV"
+  if (q > 0.9) ne ($side > 0)
+    echo "comparator 5 is not bracketed by -108 and +148 mV"
     quit 1
   end
   destroy all
 end
 
 * SEARCH
-* Eleven halvings of the 128 mV bracket leave 0.0625 mV. The bounds are kept in variables,
-* since vectors stay behind in the plot of the run that made them.
+* Eleven halvings of a 128 mV bracket leave 0.0625 mV, and comparator 5 takes a twelfth for its
+* 256 mV bracket, in which the others stand still. The bounds are kept in variables, since vectors
+* stay behind in the plot of the run that made them.
 set low1 = -0.064
 set high1 = 0.064
 set low2 = -0.064
@@ -140,9 +145,12 @@ set low3 = -0.064
 set high3 = 0.064
 set low4 = -0.064
 set high4 = 0.064
-set low5 = -0.064
-set high5 = 0.064
-repeat 11
+set low5 = -0.108
+set high5 = 0.148
+set pass = 0
+repeat 12
+  let count = $pass + 1
+  set pass = "$&count"
   let middle1 = ($low1 + $high1) / 2
   alter vdiff1 dc = $&middle1
   let middle2 = ($low2 + $high2) / 2
@@ -154,29 +162,31 @@ repeat 11
   let middle5 = ($low5 + $high5) / 2
   alter vdiff5 dc = $&middle5
   tran 0.05n 45n
-  let middle = ($low1 + $high1) / 2
-  if v(q1)[length(v(q1)) - 1] > 0.9
-    set high1 = "$&middle"
-  else
-    set low1 = "$&middle"
-  end
-  let middle = ($low2 + $high2) / 2
-  if v(q2)[length(v(q2)) - 1] > 0.9
-    set high2 = "$&middle"
-  else
-    set low2 = "$&middle"
-  end
-  let middle = ($low3 + $high3) / 2
-  if v(q3)[length(v(q3)) - 1] > 0.9
-    set high3 = "$&middle"
-  else
-    set low3 = "$&middle"
-  end
-  let middle = ($low4 + $high4) / 2
-  if v(q4)[length(v(q4)) - 1] > 0.9
-    set high4 = "$&middle"
-  else
-    set low4 = "$&middle"
+  if $pass < 12
+    let middle = ($low1 + $high1) / 2
+    if v(q1)[length(v(q1)) - 1] > 0.9
+      set high1 = "$&middle"
+    else
+      set low1 = "$&middle"
+    end
+    let middle = ($low2 + $high2) / 2
+    if v(q2)[length(v(q2)) - 1] > 0.9
+      set high2 = "$&middle"
+    else
+      set low2 = "$&middle"
+    end
+    let middle = ($low3 + $high3) / 2
+    if v(q3)[length(v(q3)) - 1] > 0.9
+      set high3 = "$&middle"
+    else
+      set low3 = "$&middle"
+    end
+    let middle = ($low4 + $high4) / 2
+    if v(q4)[length(v(q4)) - 1] > 0.9
+      set high4 = "$&middle"
+    else
+      set low4 = "$&middle"
+    end
   end
   let middle = ($low5 + $high5) / 2
   if v(q5)[length(v(q5)) - 1] > 0.9

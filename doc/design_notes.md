@@ -294,3 +294,55 @@ schematic simulations at the corner named.
   are a common-mode level shift of the thresholds to the OTA's output common mode, or an OTA common
   mode brought to VMID (N12). The model bench still reads its thresholds at VMID, so the model rows do
   not see this.
+
+## N28. Comparator thresholds at the OTA's output common mode, attempts
+This restates N27 with the mends tried. Every figure is from the offset bench, comparator 5, thresholds
+20 mV apart and signal inputs at VMID - 80 mV, read by `signoff sim` on the schematic, unless noted.
+
+- Cause: in the cell, xinp and xthn (side a) and xinn and xthp (side b) share one tail in
+  triode. The threshold gates sit 80 mV higher, so the threshold devices take most of the current and
+  more transconductance. The step read 41.3 mV at tt and 40.2 mV at slow_hot.
+- Attempt 1, not kept: the signal pair and the threshold pair each have their own 1 um tail on LATCH. The
+  step reads 30.9 mV at tt, 37.3 mV at slow_cold, 28.8 mV at slow_hot and 27.8 mV at
+  fast_hot. With the signal inputs at VMID it reads 20.0 mV at tt, against 19.9 mV for the shared
+  tail (scratch copy of the bench). Each tail is still a switch in triode, so each pair's
+  current follows its own common mode (tail nodes about 60 mV apart). Decisions are 0.57 to 1.11 ns
+  and kickback 0.52 to 1.49 mV over the four corners (comparator bench), about as before. The charge
+  drawn per latch cycle rose by 2 % in a one-comparator scratch deck at tt.
+  Over 20 mismatch samples at tt the offset sigmas of comparators 1 to 4 read 7.8, 9.5, 8.7 and
+  10.3 mV, so comparator_offset_4 is missed by 0.3 mV. The threshold pair's own mismatch is scaled up
+  by the same weight as its threshold difference, so the offset rows improve only with a full mend.
+  The cell therefore keeps its shared tail.
+- Attempt 2, not kept: each tail is a LATCH switch above a saturated source (W = 16 um, L = 1 um),
+  mirrored from a diode (W = 2 um, L = 1 um) fed by three 20 um PMOS in series with their gates on vss
+  (about 0.18 uA at tt). The step reads 23.4 mV at tt. The sources have about 0.1 to 0.2 V across
+  them, too little for a high output resistance, and their drain capacitance pulls the tails down by
+  charge sharing as LATCH rises.
+- Attempt 3, not kept: as attempt 2 with 4 um by 2 um sources and a 1 um by 2 um diode, about 1.8 uA
+  in each tail at tt. The step reads 21.8 mV at tt, 21.8 mV at slow_cold, 21.5 mV at slow_hot and
+  21.9 mV at fast_hot. With the signal at VMID it reads 20.0 mV at tt (scratch deck). The decision
+  takes 95.8 ns at slow_cold and 19.3 ns at slow_hot (comparator bench), so the row
+  comparator_decide is missed, and the charge per cycle rose by 11 % at tt.
+- A scratch run with ideal current sinks as tails reads 20.2 to 20.5 mV over the four corners, so
+  even a perfect current source leaves little margin at fast_hot.
+- Open: the shared tail is kept and the row stays pending with its figures from a whole sign-off run
+  on this machine (41.3 mV at tt, 53.5 mV at slow_cold, 4 corners from 35.8 to 53.5 mV). In one tt
+  mismatch sample comparator 5 flipped outside the old +-64 mV bracket, which voided the offsets of
+  comparators 1 to 4 in that run, so comparator 5 now has a bracket of its own, 20 mV +-128 mV. A
+  cell mend that is exact by construction would share charge between the held signal and threshold
+  gates of each side before the tail turns on, but each hold capacitor then recharges from its input
+  through half the tap-to-signal difference every cycle, which loads the OTA outputs and the string
+  taps and needs the settle and string benches again. The OTA common mode brought to VMID (N12)
+  removes the cause at the source.
+
+## N29. Truncation-error tolerance under the RTL's code model
+- Seen: every whole-macro run log reads "Reducing trtol to 1 for xspice 'A' devices". The d_cosim
+  instance that runs the RTL is such a device, and ngspice then tightens the truncation-error control
+  of every analog device sevenfold against its default.
+- Fix: the convert deck, which the agree bench inlines, sets the control variable xtrtol to 7, the
+  default of a circuit without code models. Nothing else in the deck changed.
+- Side by side on this 8-core machine, one thread each, the agree deck at tt and +0.8 of full scale
+  (extracted OTA, other blocks schematic): 45,449 accepted points and 607 s of analysis time with
+  trtol 1, against 30,270 points and 434 s with trtol 7, a ratio of 0.72. The mean of 128 codes read
+  3.6016 and 3.6094, one code apart. In a 15 us stretch from power-down release the two took 66 s and
+  42 s.
