@@ -93,6 +93,8 @@ xloadqb5 qb5 0 0 vdd vdd qb5_load sky130_fd_sc_hd__inv_1
 save q1 q2 q3 q4 q5
 
 * BRACKET
+* Each run starts from its operating point with the hold capacitors at the input, and LATCH rises at
+* 10 ns, so 20 ns leaves about 8 ns after the slowest decision.
 * Comparators 1 to 4 must be low at -64 mV and high at +64 mV, or the search has nothing to find.
 * Comparator 5 flips near +20 mV, or further out while its threshold pair outweighs the signal pair
 * (Design notes, N27), so its bracket is 20 mV +-128 mV.
@@ -104,7 +106,7 @@ foreach side -1 1
   alter vdiff4 dc = $&level
   let level = 0.02 + $side * 0.128
   alter vdiff5 dc = $&level
-  tran 0.05n 45n
+  tran 0.05n 20n
   let q = v(q1)[length(v(q1)) - 1]
   if (q > 0.9) ne ($side > 0)
     echo "comparator 1 is not bracketed by +-64 mV"
@@ -161,7 +163,7 @@ repeat 12
   alter vdiff4 dc = $&middle4
   let middle5 = ($low5 + $high5) / 2
   alter vdiff5 dc = $&middle5
-  tran 0.05n 45n
+  tran 0.05n 20n
   if $pass < 12
     let middle = ($low1 + $high1) / 2
     if v(q1)[length(v(q1)) - 1] > 0.9

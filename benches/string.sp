@@ -198,6 +198,7 @@ cvmid vmid 0 200f $ estimated CMFB reference and wire
 cvcmi vcmi 0 200f $ estimated wire
 
 .csparam vref = {vrefp - vrefn}
+.csparam mismatch = {MC_MM_SWITCH}
 
 .control
 set noaskquit
@@ -283,26 +284,29 @@ end
 * TAP SETTLING
 * Each run steps from code 2 at 20 ns with the trim at code 7, where the sub-string taps
 * sit near their middle. Tau is the time from 63.2% to 86.5% of the step.
-alter vcode dc = 7
-set tap_tau = 0
-foreach target 0 1 3 4
-  alter @vsel[pwl] = [ 0 2 20n 2 20.01n $target ]
-  tran 0.05n 300n
-  foreach out dac_p dac_n
-    meas tran start find v($out) at=19n
-    meas tran settled find v($out) at=290n
-    let first = start + 0.6321 * (settled - start)
-    let second = start + 0.8647 * (settled - start)
-    meas tran time_first when v($out)=$&first cross=1
-    meas tran time_second when v($out)=$&second cross=1
-    let tau = time_second - time_first
-    if tau > $tap_tau
-      set tap_tau = "$&tau"
+* No row reads the time constant under mismatch, so the mismatch samples skip these runs.
+if mismatch = 0
+  alter vcode dc = 7
+  set tap_tau = 0
+  foreach target 0 1 3 4
+    alter @vsel[pwl] = [ 0 2 20n 2 20.01n $target ]
+    tran 0.05n 300n
+    foreach out dac_p dac_n
+      meas tran start find v($out) at=19n
+      meas tran settled find v($out) at=290n
+      let first = start + 0.6321 * (settled - start)
+      let second = start + 0.8647 * (settled - start)
+      meas tran time_first when v($out)=$&first cross=1
+      meas tran time_second when v($out)=$&second cross=1
+      let tau = time_second - time_first
+      if tau > $tap_tau
+        set tap_tau = "$&tau"
+      end
     end
   end
+  let tap_tau_ns = $tap_tau * 1e9
+  echo "tap_tau_ns = $&tap_tau_ns"
 end
-let tap_tau_ns = $tap_tau * 1e9
-echo "tap_tau_ns = $&tap_tau_ns"
 
 .endc
 

@@ -232,6 +232,8 @@ set th3 = "$&threshold3"
 destroy all
 
 * SEARCH
+* Each run starts from its operating point and LATCH rises at 10 ns, so 20 ns leaves about 8 ns after
+* the slowest decision.
 * Bisection on the grid of a 128 mV bracket around each threshold, where eleven halvings leave 0.0625 mV.
 * It starts on the middle 32 mV of that grid, which takes nine runs and gives the same answer whenever
 * the flip lies inside. A comparator that answers the same way nine times may flip outside, so the
@@ -275,7 +277,7 @@ repeat 2
         alter vdiff2 dc = $&middle2
         let middle3 = ($low3 + $high3) / 2
         alter vdiff3 dc = $&middle3
-        tran 0.05n 45n
+        tran 0.05n 20n
         let middle = ($low0 + $high0) / 2
         if v(q0)[length(v(q0)) - 1] > 0.9
           set high0 = "$&middle"
