@@ -127,9 +127,12 @@ xsw_c2d_cmn c2dsn vcmi p1e p1e_b vdd vss tg wn=2 wp=2
 xsw_rst1sp sum1p vcmi rst rst_b vdd vss tg wn=2 wp=2
 xsw_rst1sn sum1n vcmi rst rst_b vdd vss tg wn=2 wp=2
 xsw_rst1o cf1p cf1n rst rst_b vdd vss tg wn=4 wp=4
-xsw_rst2sp sum2p vcmi rst rst_b vdd vss tg wn=1 wp=1
-xsw_rst2sn sum2n vcmi rst rst_b vdd vss tg wn=1 wp=1
-xsw_rst2o cf2p cf2n rst rst_b vdd vss tg wn=2 wp=2
+* Cf2 must discharge within slot 15, after P2 has fallen, through both summing-plate switches and the
+* output-plate short in series. The OTA offset leaves up to about 0.1 V on Cf2 before that, and at 1, 1
+* and 2 um the time constant was 11.5 ns at slow_hot, which left about 1 mV at release.
+xsw_rst2sp sum2p vcmi rst rst_b vdd vss tg wn=4 wp=4
+xsw_rst2sn sum2n vcmi rst rst_b vdd vss tg wn=4 wp=4
+xsw_rst2o cf2p cf2n rst rst_b vdd vss tg wn=4 wp=4
 
 * estimated wire loads
 cw_sum1p sum1p vss 20f

@@ -247,7 +247,7 @@ schematic simulations at the corner named.
   before RST opens. The logic bench checks the new slot table, the core model flags a release less
   than a slot after both phases fell, and a case with the old timing must fail the logic bench. The
   settle bench (extracted OTA, `signoff sim`) now reads 0.012 mV for x2 at release at tt and 0.017 mV
-  at fast_hot, and the release bench 0.060 mV at slow_hot.
+  at fast_hot, and the release bench 0.0098 mV at slow_hot (before the reset switches were widened, N30).
 
 ## N25. Settling read against the settled value
 - Seen: the settling figure compared x at 250 ns with x 42 ns later, so a slow tail would read small.
@@ -346,3 +346,40 @@ This restates N27 with the mends tried. Every figure is from the offset bench, c
   trtol 1, against 30,270 points and 434 s with trtol 7, a ratio of 0.72. The mean of 128 codes read
   3.6016 and 3.6094, one code apart. In a 15 us stretch from power-down release the two took 66 s and
   42 s.
+
+## N30. Integrator 2 state at release under mismatch
+- Seen in the release bench at slow_hot with mismatch (`signoff sim`, extracted OTA): x2 read
+  1.147 mV at the end of slot 0 in sample 1 of 10, and 0.76 and 0.80 mV in samples 3 and 10, against
+  0.0098 mV without mismatch. The sign changes from sample to sample (sigma 0.63 mV). At tt the worst
+  of 10 samples read 0.213 mV.
+- Probes in a copy of sample 1's deck show the sequence. While P2 and RST are both high, the OTA runs
+  open loop with its inputs on VCMI and its outputs into the output-plate short, so its offset leaves
+  outp - outn at 109 mV and x2 at +76.2 mV. Once P2 falls, Cf2 discharges through the reset switches
+  with a time constant of 11.5 ns, and the 48.8 ns of slot 15 leave +1.04 mV when RST opens. RST
+  charge injection then adds 0.04 mV, and the open-loop drift of the OTA outputs during slot 0 adds
+  0.07 mV.
+- Cause: the reset switches of integrator 2 were too small for one slot. The discharge loop runs
+  through both summing-plate switches (1 um) and the output-plate short (2 um) in series. 24 ns after
+  P2 fell, 7.4 mV of the 8.9 mV left on Cf2 stood across the summing-plate pair, so the pair held five
+  sixths of the loop resistance. Charge injection, the CMFB and leakage add under 0.1 mV each.
+- First attempt: summing-plate switches at 2 um, as in integrator 1. Sample 1 at slow_hot read
+  0.185 mV and the worst at tt 0.250 mV, but slow_cold, which the row does not cover, read 2.38 mV
+  in sample 1 and over 1 mV in 4 of 10 samples, with a time constant of 13.6 ns.
+- Fix: all three reset switches of integrator 2 are 4 um. Sample 1 at slow_cold then has 0.035 mV
+  left when RST opens, and its release step grows from 13 to 27 mV of common mode on the summing
+  plates, which x2 does not see.
+
+| Corner | Worst x2, 1/1/2 um | Worst x2, 4/4/4 um |
+|---|---|---|
+| tt | 0.213 mV | 0.334 mV |
+| slow_hot | 1.147 mV | 0.222 mV |
+| slow_cold | not run | 0.199 mV |
+
+- These are the release bench with 10 mismatch samples at each corner (`signoff sim`, extracted
+  OTA), and the worst is sample 1 in every column. At tt the discharge was already complete before
+  the change, and the rise there comes from charge injection at release and the drift during slot 0.
+  Integrator 1 stays under 0.05 mV in every sample.
+- The settle bench without mismatch (`signoff sim`, extracted OTA) reads x2 at release of 0.020 mV
+  at tt, 0.014 mV at slow_cold (0.046 mV before), 0.008 mV at slow_hot and 0.030 mV at fast_hot.
+  The steps and states of both integrators moved by under 0.04 mV and the settling figure by under
+  0.001 %.
