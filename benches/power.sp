@@ -18,9 +18,10 @@ xdut vdd 0 inp inn refp refn ibias clk pd trim3 trim2 trim1 trim0 code2 code1 co
 .save i(vdd) i(vrefp) i(vrefn) v(vdd) v(refp_src) v(refn_src) v(ready)
 
 * SOLVER
-* KLU, and the run ends with the window. The 1 ns step ceiling stays, because a 5 ns ceiling read the
-* power 0.2 uW low, and a 20 ns ceiling did so even with 0.8 ns steps inside the window.
-.options klu
+* KLU, and the run ends with the window. The 1 ns step ceiling stays, because 2, 3 and 5 ns ceilings
+* read the power 0.06 uW low, 0.96 uW high and 0.05 uW low. Bypass skips the idle devices and gives
+* the same power to six digits in 8 % less time.
+.options klu bypass=1
 .tran 1n 9.5625u 0 1n
 
 * AVERAGES OVER TWO SAMPLES
