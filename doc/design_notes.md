@@ -383,3 +383,21 @@ This restates N27 with the mends tried. Every figure is from the offset bench, c
   at tt, 0.014 mV at slow_cold (0.046 mV before), 0.008 mV at slow_hot and 0.030 mV at fast_hot.
   The steps and states of both integrators moved by under 0.04 mV and the settling figure by under
   0.001 %.
+
+## N31. Comparator offsets at the OTA's output common mode
+- Seen in the offset bench with the signal inputs at VMID - 80 mV (`signoff sim`, schematic, 20
+  samples): the offset sigmas of comparators 1 to 4 read 11.88, 11.86, 9.70 and 15.31 mV at tt and
+  12.66, 12.57, 10.12 and 15.83 mV at slow_hot, against 10 mV. At VMID they read 6.3 to 9.4 mV.
+  In the whole sign-off run, tt sample 14 voided these rows, because comparator 5 flipped outside
+  its old bracket (N28).
+- Cause: the same as N27. The threshold devices carry more current than the signal devices, so
+  their mismatch, referred to the signal input, counts about twice. A whole-macro run at fast_hot
+  (extracted OTA) reads the output common mode at 0.830 V on average during conversion, 0.809 V at
+  its lowest, so VMID - 80 mV is where the OTA really works at that corner.
+- Attempts at slow_hot, 20 samples, with the signal and threshold pairs on separate tails (N28):
+  4 um input devices read 7.68, 9.34, 9.28 and 10.78 mV, 6 um devices 6.60, 8.05, 8.80 and
+  10.09 mV, and 8 um devices 6.14, 7.53, 8.83 and 10.09 mV with kickback up to 4.31 mV at
+  fast_hot (comparator bench). The fourth comparator does not follow the input area, so another
+  device sets its offset in these samples.
+- Open: the cell is unchanged and the four rows are pending. The mend at the source is an OTA
+  output common mode at VMID.
