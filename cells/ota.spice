@@ -23,7 +23,7 @@ xmnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * The SC CMFB takes its reference from a diode of its own. Its switches conduct whenever cmfb dips below
 * ground (start-up, outputs low), and on vbn that leak starved the tail and held the OTA dead.
 xmpcm vcmr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                 $ 4 uA
-xmncm vcmr vcmr vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                   $ copy of xmcmfb, so cmfb = vcmr gives the loads their nominal share
+xmncm vcmr vcmr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ copy of xmcmfb, so cmfb = vcmr gives the loads their nominal share
 
 * INPUT PAIR AND TAIL
 xm1p xp inpi tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74          $ weak inversion keeps the tail near 0.27 V at slow_cold
@@ -31,15 +31,16 @@ xm1n xn inni tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 
 xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16                 $ 20 uA, 2x the NMOS diode
 
 * FIRST-STAGE LOADS
-* Each side has a fixed PMOS (about 6 uA) and one steered by the CMFB (4 uA nominal).
-xm3p xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02                    $ 0.55 of the reference, which leaves the CMFB share its 4 uA
-xm3n xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02
+* Each side has a fixed PMOS (about 5 uA) and one steered by the CMFB (about 5.5 uA at tt). The layout
+* draws every load as two halves, whose narrow-width shift is not in this schematic.
+xm3p xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98                    $ 1.7 um: with 2.2 um cmfb sat 28 mV under vcmr (extracted, tt)
+xm3n xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98
 xm4p xp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                  $ CMFB share, 1:1 with the CMFB diode
 xm4n xn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 
 * CMFB AMPLIFIER
 * cmfb rising raises vcp's current, which lifts xp and xn and pulls both outputs down.
-xmcmfb vcp cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                  $ 4 uA at cmfb = vcmr
+xmcmfb vcp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ 4 um for gm, so a load error needs less offset on cmfb
 xmcdio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78               $ CMFB diode
 
 * SECOND STAGE

@@ -204,8 +204,8 @@ box values 0 0 0 0
 set start(lower) $cursor(lower)
 gap lower 1.5
 mos lower $nstd 4 1 1 {vss vbn} vbn
-mos lower $nstd 1.6 1 1 {vss vcmr} vcmr
-mos lower $nstd 1.6 1 1 {vss vcp} cmfb
+mos lower $nstd 4 1 1 {vss vcmr} vcmr   ;# CMFB pair 4 um wide for gm, the diode a copy of the CMFB device
+mos lower $nstd 4 1 1 {vss vcp} cmfb
 
 # input pair, common centroid A B B A between dummies
 mos lower $nlvt 4 1 1 {vss vss} vss
@@ -265,16 +265,17 @@ mos upper $plvt 4 1 1 {vdd vbn} ib
 mos upper $plvt 1.6 1 1 {vdd vcmr} ib
 mos upper $plvt 1.6 1 1 {vdd vcp} vcp
 
-# first-stage loads, common centroid between dummies: fixed pair 2.2 um and CMFB pair 1.6 um, each in halves
+# first-stage loads, common centroid between dummies: fixed pair 1.7 um and CMFB pair 1.6 um, each in halves
+# The fixed pair was 2.2 um, which left the CMFB share short of its diode's current and cmfb 28 mV under vcmr.
 mos upper $plvt 1.1 1 1 {vdd vdd} vdd
-mos upper $plvt 1.1 1 1 {vdd xp} ib
+mos upper $plvt 0.85 1 1 {vdd xp} ib
 mos upper $plvt 0.8 1 1 {vdd xp} vcp
-mos upper $plvt 1.1 1 1 {vdd xn} ib
+mos upper $plvt 0.85 1 1 {vdd xn} ib
 mos upper $plvt 0.8 1 1 {vdd xn} vcp
 mos upper $plvt 0.8 1 1 {vdd xn} vcp
-mos upper $plvt 1.1 1 1 {vdd xn} ib
+mos upper $plvt 0.85 1 1 {vdd xn} ib
 mos upper $plvt 0.8 1 1 {vdd xp} vcp
-mos upper $plvt 1.1 1 1 {vdd xp} ib
+mos upper $plvt 0.85 1 1 {vdd xp} ib
 mos upper $plvt 1.1 1 1 {vdd vdd} vdd
 
 # second stage, each gate taken down at the finger next to the other side, so the two are mirror images

@@ -346,3 +346,46 @@ This restates N27 with the mends tried. Every figure is from the offset bench, c
   trtol 1, against 30,270 points and 434 s with trtol 7, a ratio of 0.72. The mean of 128 codes read
   3.6016 and 3.6094, one code apart. In a 15 us stretch from power-down release the two took 66 s and
   42 s.
+
+## N30. OTA output common mode, restated
+This restates N12. Figures marked scratch come from a copy of the settle deck with two extra
+readings, cmfb - vcmr and a steady output common mode. The steady figure is read with RST held and
+the phases clocked for 12 samples, at the end of phase A and of phase B, so the CMFB has settled.
+Every figure is on the extracted OTA unless noted.
+
+- Seen: the settle bench (`signoff sim`, extracted) read `output_cm_release_v` as 0.877 V at tt,
+  0.910 V at slow_cold, 0.891 V at slow_hot and 0.830 V at fast_hot. The steady figure (scratch) read
+  0.841 V at tt and 0.838 V at slow_cold, so the OTA really sat about 60 mV under VMID.
+- Cause: the loads did not balance with cmfb at vcmr. The scratch deck read cmfb - vcmr as -27.6 mV at
+  tt, -25.8 mV at slow_cold, -17.2 mV at slow_hot and -34.3 mV at fast_hot. The SC CMFB turns that
+  offset into an output offset about 1.7 times as large, because the switched plates csab, csab2,
+  csbb and csbb2 each carry about 49 fF of wiring (27.6 fF of it to vss) against the 5.65 um Cs.
+  A further -11 mV at tt comes from the switches themselves. On the schematic the offset was only
+  -4.8 mV at tt (scratch). The layout draws each load as two halves of 1.1 um and 0.8 um, and a
+  scratch schematic with those halves already read -16 mV, so most of the gap is the narrow-width
+  shift of the halves.
+- Attempt 1, not kept: the Cs plates swapped, bottom plate on the vmid and output side. The settle
+  bench read 0.878, 0.911, 0.891 and 0.831 V over the four corners, as before. The MIM bottom plate
+  adds only about 3 fF, and the switched plates went from 49 to 46.5 fF. The wiring carries the rest.
+- Attempt 2, not kept: attempt 1 with the fixed loads xm3p and xm3n at 1.7 um instead of 2.2 um.
+  cmfb - vcmr read +1.4, +2.3, +16.5 and -4.2 mV (tt, slow_cold, slow_hot, fast_hot, scratch). The
+  steady figure read 0.891 to 0.895 V at tt, 0.888 to 0.895 V at slow_cold, 0.916 to 0.920 V at
+  slow_hot and 0.879 to 0.885 V at fast_hot (scratch), 41 mV from end to end.
+- Attempt 3, kept: the loads of attempt 2, the CMFB device xmcmfb and its diode copy xmncm at 4 um
+  instead of 1.6 um for more gm at the same current, and the plates back as they were. cmfb - vcmr
+  reads +0.1, +1.0, +10.8 and -4.1 mV. The steady figure reads 0.890 to 0.895 V at tt, 0.891 to
+  0.895 V at slow_cold, 0.913 to 0.914 V at slow_hot and 0.881 to 0.887 V at fast_hot (scratch). The
+  settle bench reads 0.868, 0.911, 0.880 and 0.820 V, and every settle row holds at the four corners.
+  The wake bench at tt reads a final output common mode of 0.894 V, against 0.847 V in N12.
+  Stability bench: pm_cmfb 72.6 to 80.5 deg, pm_int1 at least 68.5 deg (fast_hot), saturation
+  margin at least 166 mV, tail current 18.6 to 21.1 uA. The step-match bench reads 0.326 % at tt,
+  0.194 % at slow_hot and 0.418 % at fast_hot, closer to its 0.5 % row than before (N16), because the
+  schematic does not carry the halves. Area (18,115 um2) is unchanged and the wiring went from
+  1,816 to 1,817 fF.
+- Note that the settle bench reads the output common mode 1 ns before RST falls, after a single
+  exchange of the two Cs sets, starting from the fixture's cmfb of 0.72 V. Its figure therefore
+  follows vcmr - 0.72 V about as much as the steady offset. vcmr now reads 0.665 V at tt, 0.715 V at
+  slow_cold, 0.651 V at slow_hot and 0.625 V at fast_hot (0.735 V at tt before), so that figure reads
+  lower than the steady one everywhere except slow_cold.
+- Open: slow_hot and fast_hot stay 14 mV above and 19 mV below VMID at worst. The slow_hot offset
+  is set by the fixed loads, whose share of the tail current falls there.
