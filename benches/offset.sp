@@ -6,10 +6,11 @@ vsup vdd 0 {vdd}
 vclk latch_b 0 pulse({vdd} 0 10n 1n 1n 40n 100n)
 vth thr 0 {vcm_in}
 
-* The signal inputs sit at the OTA's output common mode, which the settle and wake benches read 40 to
-* 80 mV under VMID on the extracted OTA, while the thresholds are string taps about VMID. The search
-* runs at the low end of that range, where the NMOS input pairs have the least overdrive.
-.param vcm_ota={vcm_in-0.08}
+* The signal inputs sit at the OTA's output common mode, while the thresholds are string taps about
+* VMID. Averaged over a whole-macro conversion on the extracted OTA, the common mode lies from 12 mV
+* under VMID (fast_hot) to 15 mV over it (slow_hot), so the search runs 15 mV under VMID, where the
+* signal pair has the least overdrive (Design notes, N32).
+.param vcm_ota={vcm_in-0.015}
 
 * COMPARATORS
 * Every comparator has its own input level, latch driver, source resistors and threshold
