@@ -41,8 +41,8 @@ xswp_thp thp sample_b hold_thp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=
 xhold_thp hold_thp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches xhold_inp
 
 * LATCH PAIR
-xna outa outb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its mismatch is divided by the input gain
-xnb outb outa db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xna
+xna outa outb da vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area of 1/0.15, whose mismatch set most of the offset
+xnb outb outa db vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xna
 xpa outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos for mobility
 xpb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpa
 

@@ -245,7 +245,9 @@ the row stands in ``signoff/pending`` and the table says so.
      - Logic bench and ``tests/cases/late_p2_in_reset.patch``, which must fail it. Project rows
        ``settle_release_int1``/``_int2`` (1 mV) and ``settle_state_int1``/``_int2`` (1 %) at every
        corner, and ``release_mismatch_int1``/``_int2`` with 10 mismatch samples at tt and slow_hot.
-       The agree and convert rows rerun in CI.
+       The agree and convert rows rerun in CI. Under mismatch Cf2 still held up to 1.15 mV at
+       release, because its reset switches could not empty it within one slot. They are now 4 um
+       (Design notes, N30).
    * - M2
      - One-sided couplings in the drawn OTA: cf1p to sum2n 3.40 fF with no partner, inni to xp
        8.56 fF against 0.24 fF from inpi to xn. The extracted x2 step was 0.84 to 1.25 % short of
@@ -265,13 +267,15 @@ the row stands in ``signoff/pending`` and the table says so.
    * - M4
      - The output common mode sits 53 to 76 mV under VMID, and the comparator offset rows ran at
        VMID.
-     - minor
-     - The load split is kept: on the schematic the common mode is 5 mV under VMID, so the layout's
-       CMFB wiring carries most of the deficit (Design notes, N12). The offset bench drives the
-       signal inputs at VMID - 80 mV. There the 20 mV threshold step reads about 40 mV, because the
-       threshold pair outweighs the signal pair (Design notes, N27). Not mended yet.
-     - Offset rows at every corner they name. ``comparator_threshold_step`` is pending in
-       ``signoff/pending`` with its figures.
+     - serious: at 80 mV under VMID the comparator offset sigmas reach 15.8 mV against 10 mV
+     - The loads did not balance with the CMFB device at its reference, and the layout's narrow
+       load halves and the switched plates' wiring enlarged the offset. The fixed loads are now
+       1.7 um and the CMFB device and its diode 4 um, so the common mode averaged over a conversion
+       lies from 12 mV under to 15 mV over VMID (Design notes, N32, N33). The offset bench drives the
+       signal inputs 15 mV under VMID.
+     - Offset rows at tt and slow_hot, threshold-step row at every corner. Still unmet and pending:
+       ``comparator_threshold_step`` (21.8 to 23.3 mV against 20 +-0.5 mV) and
+       ``comparator_offset_4`` at slow_hot (10.11 mV against 10 mV).
    * - M5
      - Model and trim tests passed with the white noise's pi/2 left out, offsets of either sign or
        none, no finite-gain leak, ``settled()`` returning its target, the trim without its code-8
@@ -287,11 +291,13 @@ the row stands in ``signoff/pending`` and the table says so.
      - CI cost 414 min of CPU and 57 min on 8 cores, a whole-macro run 15 min of CPU on an idle
        thread, and the agree bench started 16 simulators on 8 cores.
      - serious
-     - The long decks clock the RTL with a sine that has one breakpoint an edge, and bypass idle
-       devices (Design notes, N26). The agree bench runs its decks in turn. The power bench runs on
-       KLU and stops at its window, the power-down bench on KLU with a 20 ns ceiling.
-     - Side-by-side run in the README: a whole-macro run at 0.46 of the previous deck's CPU, its mean
-       one code away. The 200 min and 30 min aims of the whole CI are not met yet.
+     - The long decks clock the RTL with a sine that has one breakpoint an edge, bypass idle
+       devices (Design notes, N26) and give the analog part its default truncation-error tolerance,
+       which the RTL's code model had cut sevenfold (N29). The agree bench runs its decks in turn.
+       The offset and comparator searches stop 10 ns after LATCH, the string bench's mismatch
+       samples skip the tap time constant, and the power bench bypasses idle devices.
+     - Side-by-side run in the README: a whole-macro run at 0.28 of the previous deck's CPU, with
+       the same mean code. The README records the CPU and wall time of the whole CI run.
    * - M7
      - The README gave the synthesis count for the routed control, the datasheet put both slack
        figures at tt, ss_n40C_1v60 was not timed, nothing said that PD must be high through

@@ -83,7 +83,7 @@ def spectrum():
 # SETTLING STEP
 def settling():
     out, run = simulate("settle")
-    time, values = rerun_with_trace(out, run, r"^run$", "plot_settle.txt", ["v(x1)", "v(x2)"])
+    time, values = rerun_with_trace(out, run, r"^tran ", "plot_settle.txt", ["v(x1)", "v(x2)"])
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time * 1e6, values[:, 0] * 1e3, label="x1 (integrator 1)", linewidth=0.8)
     axes.plot(time * 1e6, values[:, 1] * 1e3, label="x2 (integrator 2)", linewidth=0.8)

@@ -54,89 +54,85 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 ## Results
 
 Every figure is the worst over every corner and mismatch sample that its row names, with that
-corner, from the CI run of `.ci/run` on a clean clone at commit 0fbac81 (`signoff run
-signoff/houla.toml`, whose last line was "SIGNOFF PASS houla", with 119 of 119 rows and 3 of 3
-planted faults). The OTA is simulated as its extracted layout (capacitance only) wherever it
-appears, and every other block as its schematic. The model rows run the behavioural model on block
-figures that the model bench simulates at the same corner and mismatch seed. The other rows are
-nominal devices. The datasheet lists every row, the mismatch rows among them.
+corner, from the CI run of `.ci/run` on a clean clone at commit 3b1614e on an 8-core machine
+(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 125 of 127 rows met,
+the two unmet rows on the pending list, and 3 of 3 planted faults caught). The OTA is simulated as
+its extracted layout (capacitance only) wherever it appears, and every other block as its schematic.
+The model rows run the behavioural model on block figures that the model bench simulates at the same
+corner and mismatch seed. The other rows are nominal devices. The datasheet lists every row, the
+mismatch rows among them.
 
 | Row | Worst figure | Source | Limit | Margin |
 |---|---|---|---|---|
-| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.3 dB (fast_hot, sample 4) | model | at least 72 dB | 5.3 dB |
-| sndr_stretch | 77.3 dB (fast_hot), missed at slow_hot and fast_hot | model | at least 78 dB | -0.7 dB |
-| gain_error_trimmed | 0.110 % (slow_cold, sample 2) | model | 0.25 % | 0.14 % |
-| gain_error_untrimmed (stretch) | 0.302 % (fast_hot, sample 2) | model | 1 % | 0.70 % |
-| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (slow_hot and fast_hot) | model and transistors | 1 % FSR | 0.80 % FSR |
-| convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (tt, slow_hot, fast_hot) | transistors | 1 % FSR | 0.80 % FSR |
+| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.4 dB (fast_hot, sample 4) | model | at least 72 dB | 5.4 dB |
+| sndr_stretch | 77.4 dB (fast_hot), missed in 8 of 20 runs (tt, slow_hot, fast_hot) | model | at least 78 dB | -0.6 dB |
+| gain_error_trimmed | 0.140 % (slow_cold, sample 5) | model | 0.25 % | 0.11 % |
+| gain_error_untrimmed (stretch) | 0.304 % (fast_hot, sample 2) | model | 1 % | 0.70 % |
+| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (slow_cold) | model and transistors | 1 % FSR | 0.80 % FSR |
+| convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (every corner) | transistors | 1 % FSR | 0.80 % FSR |
 | convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.234 % FSR (tt, both inputs) | transistors | 1 % FSR | 0.77 % FSR |
-| settling, 250 ns after a full-scale step | 0.00096 % (slow_hot) | transistors | 0.1 % | over 100 times |
-| pm_int1 | 69.9 deg (fast_hot) | transistors | 55 deg | 14.9 deg |
-| pm_int2 | 80.9 deg (fast_hot) | transistors | 55 deg | 25.9 deg |
-| pm_cmfb | 74.8 deg (fast_hot) | transistors | 45 deg | 29.8 deg |
-| wakeup | 3.27 us (fast_hot) | transistors | 6.25 us | 2.98 us |
-| active_power | 372.4 uW (tt) | transistors | 600 uW | 228 uW |
+| settling, 250 ns after a full-scale step, against the held phase | 0.022 % (slow_hot) | transistors | 0.1 % | 0.078 % |
+| pm_int1 | 68.5 deg (fast_hot) | transistors | 55 deg | 13.5 deg |
+| pm_int2 | 79.3 deg (fast_hot) | transistors | 55 deg | 24.3 deg |
+| pm_cmfb | 72.6 deg (fast_hot) | transistors | 45 deg | 27.6 deg |
+| wakeup | 3.39 us (fast_hot) | transistors | 6.25 us | 2.86 us |
+| active_power | 375.6 uW (tt) | transistors | 600 uW | 224 uW |
 | pd_current | 1.05 uA (fast_hot) | transistors | 2 uA | 0.95 uA |
 | logic_bench, failed checks | 0 | RTL in Icarus | 0 | |
 | logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | |
-| flow_slack_slow (ss_100C_1v60 Liberty, 5 % derate) | 0.432 ns (hold) | routed netlist | at least 0 | 0.432 ns |
-| flow_slack_fast (ff_n40C_1v95 Liberty, 5 % derate) | 0.173 ns (hold) | routed netlist | at least 0 | 0.173 ns |
+| flow_slack_slow (ss_100C_1v60 Liberty, 5 % derate) | 0.431 ns | routed netlist | at least 0 | 0.431 ns |
+| flow_slack_fast (ff_n40C_1v95 Liberty, 5 % derate) | 0.175 ns | routed netlist | at least 0 | 0.175 ns |
+| flow_slack_cold (ss_n40C_1v60 Liberty, 5 % derate, project) | 0.293 ns | routed netlist | at least 0 | 0.293 ns |
 | flow_violations, routing DRC and antenna | 0 | routed netlist | 0 | |
-| ota_dc_gain (OTA alone, signoff/ota.toml) | 64.8 dB (slow_hot) | transistors | at least 60 dB | 4.8 dB |
+| ota_dc_gain (OTA alone, signoff/ota.toml) | 64.7 dB (slow_hot) | transistors | at least 60 dB | 4.7 dB |
 | ota_sat_margin (project) | 166 mV (slow_cold) | transistors | at least 50 mV | 116 mV |
 | ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | transistors | 15 to 25 uA | 3.6 uA |
-| settle_step_int1 (project) | -499.8 mV (slow_hot) | transistors | -500 mV within 2 % | 1.95 % |
-| settle_step_int2 (project) | -246.4 mV (fast_hot) | transistors | -250 mV within 2 % | 0.6 % |
+| ota_match_step_int2, extracted x2 step against the schematic's (project) | 0.421 % (fast_hot) | transistors | 0.5 % | 0.079 % |
+| settle_step_int1 (project) | -501.9 mV (fast_hot) | transistors | -500 mV within 2 % | 1.6 % |
+| settle_step_int2 (project) | -249.1 mV (slow_cold) | transistors | -250 mV within 2 % | 1.7 % |
+| settle_state_int1, state after the first phase (project) | -501.9 mV (fast_hot) | transistors | -500 mV within 1 % | 0.6 % |
+| settle_state_int2 (project) | -250.6 mV (fast_hot) | transistors | -250 mV within 1 % | 0.7 % |
+| settle_release_int1 and _int2, state left by reset (project) | 0.0033 mV (slow_cold) and 0.031 mV (fast_hot) | transistors | 1 mV | 0.97 mV |
+| release_mismatch_int1 and _int2, 10 samples at tt and slow_hot (project) | 0.061 and 0.381 mV (tt, sample 3) | transistors | 1 mV | 0.62 mV |
 | string_levels (project) | 17.0 ppm (slow_hot) | schematic | 100 ppm | 83 ppm |
 | string_half_levels (project) | 18.3 ppm (slow_hot) | schematic | 100 ppm | 82 ppm |
 | string_tap_tau (project) | 9.42 ns (slow_hot) | schematic | 10 ns | 0.58 ns |
 | string_cut (project) | 17.4 ohm (slow_cold) | schematic | 20 ohm | 2.6 ohm |
 | comparator_decide (project) | 1.27 ns (slow_cold) | schematic | 20 ns | 18.7 ns |
 | comparator_kickback (project) | 1.81 mV (fast_hot) | schematic | 5 mV | 3.2 mV |
-| comparator_threshold_step (project) | 19.72 mV (fast_hot) | schematic | 20 mV within 0.5 mV | 0.22 mV |
+| comparator_threshold_step (project), signal inputs 15 mV under VMID | 23.3 mV (slow_cold), 21.8 to 23.3 mV over the corners: not met, pending | schematic | 20 mV within 0.5 mV | -2.8 mV |
 | trim_rejects (project), good parts rejected by the trim | 0 of 20 | model | 0 | |
 
 The planted faults were each caught in that run: the Miller capacitors at a tenth turn pm_int1 to
-23.2 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
-sub-string one unit low on the main string takes the SNDR to 49.0 to 52.5 dB in all 20 model runs.
+22.7 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
+sub-string one unit low on the main string takes the SNDR to 49.3 to 52.4 dB in all 20 model runs.
 
-The SNDR meets the stretch goal of 78 dB at tt and slow_cold but not at the hot corners, where the
-OTA's estimated noise is largest. The crossings of the specification's ranges are in doc/crossings.md.
+The SNDR meets the stretch goal of 78 dB at slow_cold in every sample, but not at fast_hot, where the
+OTA's estimated noise is largest, nor in some samples at tt and slow_hot. The crossings of the
+specification's ranges are in doc/crossings.md (run before this revision's changes to the OTA and
+the reset switches, and not rerun).
 
-## Changes since that CI run
-
-The table above is the last complete CI run. This revision changed the reset timing, the OTA's wiring,
-the settle bench's measurement, the model bench's OTA fixture and the long decks' clock, and its own
-CI run had not finished when these figures were written. The figures below come from `signoff sim`
-of one bench at the corner named (extracted OTA, other blocks schematic), and the new rows run at
-every corner in CI.
-
-| Row or figure | Figure | Run | Limit |
-|---|---|---|---|
-| settle_release_int1 and _int2, state left by reset (project) | 0.0019 and 0.012 mV (tt), 0.0033 and 0.046 mV (slow_cold), 0.0028 and 0.017 mV (fast_hot) | settle | 1 mV |
-| release_mismatch_int1 and _int2 (project, 10 samples at tt and slow_hot) | 0.0052 and 0.060 mV at slow_hot, nominal; the samples run in CI | release | 1 mV |
-| settle_state_int1 (project) | -500.74 mV (tt), -499.83 mV (slow_cold), -499.91 mV (slow_hot), -501.87 mV (fast_hot) | settle | -500 mV within 1 % |
-| settle_state_int2 (project) | -250.15 mV (tt), -249.75 mV (slow_cold), -249.84 mV (slow_hot), -250.74 mV (fast_hot) | settle | -250 mV within 1 % |
-| settling, against the held phase's settled value | 0.0031 % (tt), 0.0094 % (slow_cold), 0.0135 % (slow_hot), 0.0013 % (fast_hot) | settle | 0.1 % |
-| ota_match_step_int2, x2 step extracted against schematic (project) | 0.403 % (tt, this revision's settle deck) | ota_match | 0.5 % |
-| flow_slack_cold, ss_n40C_1v60 Liberty (project) | 0.293 ns | flow | at least 0 |
-| comparator_threshold_step (project), signal inputs at VMID - 80 mV | 41.3 mV (tt), 40.2 mV (slow_hot): missed, pending | offset | 20 mV within 0.5 mV |
-| convert_tt at +0.8 | 3.6016 mean code, 0.039 % FSR | convert | 1 % FSR |
+## Changes in this revision
 
 - Reset release: RST used to open Cf2's output plates on the edge where P2 fell, with the OTA still on
   them. P2 now falls with P2E in every reset sample, a slot before RST opens (Design notes, N24).
+  Integrator 2's reset switches are 4 um, so that Cf2 empties within that slot under mismatch too
+  (N30).
 - Settling: the settle bench holds each of its three phases 1 us longer and compares x at 250 ns with
   the line through the last 400 ns of the held phase, read back at 250 ns, so a slow tail counts and
-  steady switch leakage does not (Design notes, N25). The old comparison with x 42 ns later read
-  0.00004 % at tt.
-- Output common mode: 0.877 V at tt and 0.830 V at fast_hot at reset release, 23 to 70 mV under VMID
-  (settle bench). The load split is kept and the offset bench runs at VMID - 80 mV (Design notes, N12).
-  There the threshold pair outweighs the signal pair, so the 20 mV threshold step reads about 40 mV
-  (Design notes, N27). That row is pending and the comparator is not yet mended.
-- The model bench takes every OTA figure of a seed from one OTA instance on one fixture. Its slew
-  reads 4.24e7 V/s at tt against 3.76e7 V/s from the whole core before, a difference not yet
-  explained. Samples 1 and 2 read 78.5 to 78.7 dB SNDR at tt and 77.5 to 77.8 dB at fast_hot
-  (`signoff sim`, 2 samples each).
+  steady switch leakage does not (N25).
+- OTA: each differential pair of nets is routed symmetrically (N16). The first-stage loads now
+  balance with the CMFB device at its reference, so the output common mode averaged over a
+  conversion lies from 12 mV under VMID (fast_hot) to 15 mV over it (slow_hot), against 70 mV under
+  it at fast_hot before (N32, N33).
+- Comparators: the offset bench drives the signal inputs 15 mV under VMID, the low end of that
+  range. There the threshold pair still outweighs the signal pair, so the 20 mV threshold step reads
+  21.8 to 23.3 mV and comparator 4's offset sigma 10.11 mV at slow_hot. Both rows are pending, with
+  three recorded attempts at the cell (N27, N28, N31, N33).
+- The model bench takes every OTA figure of a seed from one OTA instance on one fixture. Before the
+  OTA's load change its slew read 4.24e7 V/s at tt against 3.76e7 V/s from the whole core, a
+  difference not yet explained and not rerun since.
+- Cost: see Run time below.
 
 ## Model and trim
 
@@ -172,7 +168,7 @@ also times the ss_n40C_1v60 Liberty corner, the cold end of the range (0.293 ns,
 
 `signoff run --release` was run once on each configuration, in the CI clone at commit 0fbac81 after
 CI had passed. Both gave SIGNOFF PASS with the release bars on (report.json, release true): houla in
-60.8 min wall and 441 min of CPU, with 119 of 119 rows and 3 of 3 faults, and ota in 9 s.
+60.8 min wall and 441 min of CPU, with 119 of 119 rows and 3 of 3 faults, and ota in 9 s. It was not run on this revision.
 
 ## OTA layout
 
@@ -185,8 +181,8 @@ capacitors beside it. The input pair is common-centroid (A B B A between shorted
 the first-stage loads. Each p/n pair of nets runs on adjacent tracks between vss shields, with
 grounded fences between switch drops and capacitors, so every coupling on the differential path has a
 partner of equal size (Design notes, N16). It covers 18,115 um2 (`signoff run signoff/ota.toml`,
-figure ota.area_um2), with 1,816 fF of extracted wiring capacitance. That run passes DRC (KLayout and Magic), LVS and the
-OTA's own row, a DC gain of at least 64.8 dB (slow_hot) against 60 dB, and LVS catches the planted
+figure ota.area_um2), with 1,817 fF of extracted wiring capacitance (Design notes, N32). That run passes DRC (KLayout and Magic), LVS and the
+OTA's own row, a DC gain of at least 64.7 dB (slow_hot) against 60 dB, and LVS catches the planted
 missing contact. The rows with cell = "ota" (settling, pm_int1, pm_int2, pm_cmfb) and every other
 bench that holds the OTA simulate its extracted netlist (capacitance only).
 
@@ -198,64 +194,75 @@ results above. The model bench draws its own mismatch of the same blocks at each
 
 | Rows | Samples | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| comparator_offset_1 to _4, offset sigma of each comparator (offset bench) | 20 | 10 mV | 6.3 to 8.7 mV | 6.8 to 9.4 mV (slow_hot) |
+| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench) | 20 | 10 mV | 6.6 to 9.5 mV | 7.1 to 10.1 mV (slow_hot); comparator 4 is not met and pending |
 | cap_cin1_cdac1, Cin1/Cdac1 sigma, each side (caps bench) | 30 | 667 ppm | 215 and 290 ppm | 218 and 295 ppm (fast_hot) |
 | cap_cin1_cf1, Cin1/Cf1 sigma, each side | 30 | 3333 ppm | 207 and 198 ppm | 210 and 202 ppm (fast_hot) |
 | cap_c2d_cf2, C2d/Cf2 sigma, each side | 30 | 3333 ppm | 644 and 731 ppm | 655 and 743 ppm (fast_hot) |
 | string_level, each of +-t and +-t/2 at every trim code (string bench) | 20 | 100 ppm | 8.3 to 29.2 ppm | 8.3 to 29.3 ppm (slow_cold) |
 | string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 22.7 to 25.2 ppm | 22.8 to 25.5 ppm (slow_cold) |
+| release_mismatch_int1 and _int2, state left by reset (release bench, extracted OTA) | 10 | 1 mV | 0.061 and 0.381 mV | under those at slow_hot |
 
 The capacitor limits follow from the gain trim: at 667 ppm three sigma of Cin1/Cdac1 equal one 0.2 %
-trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. The comparator
-offset sigma at slow_hot (9.4 mV worst) is close to its limit, and at 20 samples a sigma estimate is
-uncertain by about 16 %.
+trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. At 20 samples
+a sigma estimate is uncertain by about 16 %, so comparator 4's 10.11 mV does not differ
+significantly from the others, but the row counts the figure as drawn.
 
 ## Run time
 
 A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus through d_cosim, the OTA
-extracted and the other blocks on transistors.
+extracted and the other blocks on transistors. The sign-off makes 14 of them (the agree bench's
+three inputs at four corners and the convert bench's two), so they set the cost of CI.
 
-| Setting | Time points | Time |
-|---|---|---|
-| 1 ns step ceiling, default solver (first convert run, tt, +0.8, OTA schematic, first comparator) | not finished | stopped by the bench's 30 min limit after 29.8 min of CPU |
-| 20 ns step ceiling and KLU (the same, +-0.8, idle machine) | 74,671 | 9.1 min wall for two runs side by side, 18 min of CPU in all |
-| 5 ns step ceiling and KLU (the same, +0.8) | 84,824 | 24.9 min wall beside twelve other runs |
-| 20 ns step ceiling and KLU, extracted OTA and sampled comparator (convert bench, tt, +0.8, idle machine) | 74,755 | 15.3 min wall, 15.2 min of CPU |
-| The same in CI, 16 runs sharing 8 cores | 74,755 | 41.7 min wall (convert, tt), 43.3 min wall (agree, three runs at tt) |
-
-The 20 ns and 5 ns settings give the same 128-code mean at +0.8 of full scale (3.6016, 0.039 % FSR
-from the input), so the bench uses 20 ns and KLU. A 14 us stretch from PD release gave the same 11
-codes at 1 ns, 5 ns and 20 ns, in 121 s, 90 s and 50 s. The comparator's sampling switches and hold
-capacitors and the OTA's extracted wiring raised the cost of a time point by about 1.7 times, so one
-run now takes 15 min of CPU, over the 10 min that the plan allows (Design notes, N18). The convert and
-agree benches allow 90 min.
-
-The whole of `.ci/run` on a clean clone at commit 0fbac81 took 56.8 min wall and 414 min of CPU on
-this 8-core machine.
-
-Profiling in this revision (Design notes, N26) found that breakpoint restarts at the clock and bridge
-edges set the step, not the step ceiling or the solver. The long decks now clock the RTL with a sine
-that has one breakpoint after each crossing, and skip idle devices (bypass). Side by side on this
-8-core machine, one thread each, at tt and +0.8 of full scale:
+Side by side on this 8-core machine, one thread each, with two or three other simulations running
+beside them, the convert bench at tt and +0.8 of full scale (`signoff sim`, GNU time around each):
 
 | Deck | Time points | CPU | Mean of 128 codes |
 |---|---|---|---|
-| previous revision (commit 60b21b9) | 74,594 | 2,530 s | 3.6094 |
-| this revision | 45,454 | 1,169 s | 3.6016 |
+| before the review's repairs (commit 60b21b9): pulse clock, trtol cut to 1 by the code model | 74,595 | 885 s | 3.6094 |
+| this revision's deck (commit b1abca4): sine clock with one breakpoint an edge, bypass, xtrtol 7 | 30,290 | 247 s | 3.6094 |
 
-The ratio is 0.46, and the mean differs by one code in 128 (the reset repair and the OTA's new wiring
-changed too). The machine was slower than in earlier runs: the same old deck took 15.2 min of CPU
-on an idle machine before. Other benches at one corner, from `signoff sim` on this machine while
-other runs shared it: settle 248 s (tt, about 2.5 times its old cost because of the held phases),
-release 46 s, ota_match about 110 s a corner, the model bench 115 to 165 s a sample (string and
-comparator search 80 to 123 s of it), power 889 s at tt (1,606 s before), powerdown 45 s at
-fast_hot (492 s before), flow about 250 s.
+The ratio is 0.28 and the means are equal. Three levers were tried and recorded, and all three are
+kept:
 
-The agree bench now runs its three decks one after another, so one job starts one simulator, and
-each bench's time-out is at least 1.5 times what these runs measured. The CI time of this revision
-was not measured: at about 20 min of CPU a whole-macro run, its 14 runs alone come to about 280 min,
-over the 200 min of CPU that would let CI land on 2 cores, and the agree jobs set a wall time of
-about an hour on 8 cores, over the 30 min aim. Neither aim is met yet.
+1. The sine clock with a breakpoint after each crossing, and bypass of idle devices (Design notes,
+   N26): 0.46 of the older deck's CPU in the side-by-side run of the previous revision.
+2. The default truncation-error tolerance for the analog part, which the RTL's code model had cut
+   from 7 to 1 (N29): 434 s against 607 s of analysis time on the same agree deck, 0.72, with the
+   means one code apart.
+3. Bench-level cuts: the offset and comparator searches stop 10 ns after LATCH (an offset run from
+   22 s to 11 s, identical figures over 20 samples), the string bench's mismatch samples skip the
+   tap time-constant runs, which no sampled row reads (from about 18 s to about 1 s a sample), and
+   the power bench bypasses idle devices (528 s against 574 s, the same power to six digits).
+
+The whole of `.ci/run` on a clean clone at commit 3b1614e took `make test: 1405.01 s wall, 8430.39 s
+user, 121.49 s system CPU` on this 8-core machine, 23.4 min of wall time and 142.5 min of CPU,
+within the aims of 30 min and 200 min. The CI run of the previous revision (commit b47ab8e) had
+printed 4,589 s wall and 28,539 s of user CPU, on the CI service's own machine, which these figures
+do not measure. On this machine the sign-off of that revision alone (`signoff run --only spec`, with
+other simulations running beside it) took 2,118 s wall and 11,410 s of user CPU.
+
+Every simulation of the sign-off runs on one thread. The time that each bench's runs took in the CI
+run above (from the run folders' files, all eight cores busy):
+
+| Bench | Runs | Sum of run times | Longest run | Time-out |
+|---|---|---|---|---|
+| agree (three whole-macro runs and the block decks a corner) | 4 | 62.3 min | 973 s | 150 min |
+| convert | 2 | 20.8 min | 633 s | 60 min |
+| model | 20 | 13.0 min | 46 s | 30 min |
+| offset | 44 | 8.4 min | 16 s | 10 min |
+| release | 24 | 7.3 min | 27 s | 5 min |
+| settle | 4 | 7.1 min | 126 s | 15 min |
+| power | 1 | 6.1 min | 364 s | 60 min |
+| ota_match | 4 | 3.7 min | 61 s | 10 min |
+| wake | 4 | 3.7 min | 59 s | 5 min |
+| comparator | 4 | 2.8 min | 48 s | 5 min |
+| string | 44 | 2.4 min | 28 s | 5 min |
+| flow | 1 | 1.6 min | 94 s | 40 min |
+| stability, caps, powerdown, logic | 66 | 2.0 min | 22 s | 5 to 10 min |
+
+Every time-out is at least 1.5 times the longest run. The planted faults took 314 s of wall time
+and the OTA's own sign-off 14 s. On 2 cores the same CPU would take about 71 min of wall time, and the
+longest chain, one corner's agree bench, about 16 min.
 
 ## Documents
 

@@ -455,3 +455,16 @@ Every figure is on the extracted OTA unless noted.
   schematic). Comparator 4 at slow_hot stays 1 % over its row and is pending (N31). The threshold
   step reads 22.4 mV at tt, 23.3 mV at slow_cold, 22.4 mV at slow_hot and 21.8 mV at fast_hot, still
   outside 20 +-0.5 mV and pending.
+
+## N34. Comparator offset set by the latch pair
+- Seen: comparator 4's offset sigma stayed at 10.09 mV at slow_hot whether its input devices were
+  4, 6 or 8 um wide (N31), so the input pair did not set it.
+- Cause: the latch's NMOS pair, xna and xnb, was 1 um by 0.15 um. Its threshold mismatch is divided
+  by the input pair's gain only while the input pair still carries the decision, and at that size it
+  set most of the offset.
+- Fix: xna and xnb are 2 um by 0.3 um, four times the area. With the signal inputs 15 mV under VMID
+  (offset bench, `signoff sim`, schematic, 20 samples) the four sigmas read 6.05, 5.99, 5.95 and
+  7.26 mV at tt and 6.27, 6.16, 5.97 and 7.50 mV at slow_hot, against 8.27 to 10.11 mV before. The
+  comparator bench reads decisions of 0.93 ns at tt, 1.54 ns at slow_cold, 1.21 ns at slow_hot and
+  0.79 ns at fast_hot (1.27 ns at slow_cold before) and kickback of 1.18, 0.63, 0.54 and 1.82 mV.
+  The threshold step is unchanged at 22.4 mV (tt and slow_hot).
