@@ -272,10 +272,11 @@ the row stands in ``signoff/pending`` and the table says so.
        load halves and the switched plates' wiring enlarged the offset. The fixed loads are now
        1.7 um and the CMFB device and its diode 4 um, so the common mode averaged over a conversion
        lies from 12 mV under to 15 mV over VMID (Design notes, N32, N33). The offset bench drives the
-       signal inputs 15 mV under VMID.
+       signal inputs 15 mV under VMID. There comparator 4 read 10.11 mV at slow_hot, set by the
+       latch pair, which is now four times larger (N34).
      - Offset rows at tt and slow_hot, threshold-step row at every corner. Still unmet and pending:
-       ``comparator_threshold_step`` (21.8 to 23.3 mV against 20 +-0.5 mV) and
-       ``comparator_offset_4`` at slow_hot (10.11 mV against 10 mV).
+       ``comparator_threshold_step`` (21.8 to 23.3 mV against 20 +-0.5 mV), with three recorded
+       attempts at the cell (N28).
    * - M5
      - Model and trim tests passed with the white noise's pi/2 left out, offsets of either sign or
        none, no finite-gain leak, ``settled()`` returning its target, the trim without its code-8

@@ -54,9 +54,9 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 ## Results
 
 Every figure is the worst over every corner and mismatch sample that its row names, with that
-corner, from the CI run of `.ci/run` on a clean clone at commit 3b1614e on an 8-core machine
-(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 125 of 127 rows met,
-the two unmet rows on the pending list, and 3 of 3 planted faults caught). The OTA is simulated as
+corner, from the CI run of `.ci/run` on a clean clone at commit 7bb52aa on an 8-core machine
+(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 126 of 127 rows met,
+the unmet row on the pending list, and 3 of 3 planted faults caught). The OTA is simulated as
 its extracted layout (capacitance only) wherever it appears, and every other block as its schematic.
 The model rows run the behavioural model on block figures that the model bench simulates at the same
 corner and mismatch seed. The other rows are nominal devices. The datasheet lists every row, the
@@ -64,9 +64,9 @@ mismatch rows among them.
 
 | Row | Worst figure | Source | Limit | Margin |
 |---|---|---|---|---|
-| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.4 dB (fast_hot, sample 4) | model | at least 72 dB | 5.4 dB |
-| sndr_stretch | 77.4 dB (fast_hot), missed in 8 of 20 runs (tt, slow_hot, fast_hot) | model | at least 78 dB | -0.6 dB |
-| gain_error_trimmed | 0.140 % (slow_cold, sample 5) | model | 0.25 % | 0.11 % |
+| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.5 dB (fast_hot, sample 4) | model | at least 72 dB | 5.5 dB |
+| sndr_stretch | 77.5 dB (fast_hot), missed in 7 of 20 runs (slow_hot, fast_hot) | model | at least 78 dB | -0.5 dB |
+| gain_error_trimmed | 0.097 % (fast_hot, sample 2) | model | 0.25 % | 0.15 % |
 | gain_error_untrimmed (stretch) | 0.304 % (fast_hot, sample 2) | model | 1 % | 0.70 % |
 | agreement, model against transistors, 128-code means from reset | 0.195 % FSR (slow_cold) | model and transistors | 1 % FSR | 0.80 % FSR |
 | convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (every corner) | transistors | 1 % FSR | 0.80 % FSR |
@@ -76,7 +76,7 @@ mismatch rows among them.
 | pm_int2 | 79.3 deg (fast_hot) | transistors | 55 deg | 24.3 deg |
 | pm_cmfb | 72.6 deg (fast_hot) | transistors | 45 deg | 27.6 deg |
 | wakeup | 3.39 us (fast_hot) | transistors | 6.25 us | 2.86 us |
-| active_power | 375.6 uW (tt) | transistors | 600 uW | 224 uW |
+| active_power | 375.7 uW (tt) | transistors | 600 uW | 224 uW |
 | pd_current | 1.05 uA (fast_hot) | transistors | 2 uA | 0.95 uA |
 | logic_bench, failed checks | 0 | RTL in Icarus | 0 | |
 | logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | |
@@ -98,17 +98,17 @@ mismatch rows among them.
 | string_half_levels (project) | 18.3 ppm (slow_hot) | schematic | 100 ppm | 82 ppm |
 | string_tap_tau (project) | 9.42 ns (slow_hot) | schematic | 10 ns | 0.58 ns |
 | string_cut (project) | 17.4 ohm (slow_cold) | schematic | 20 ohm | 2.6 ohm |
-| comparator_decide (project) | 1.27 ns (slow_cold) | schematic | 20 ns | 18.7 ns |
-| comparator_kickback (project) | 1.81 mV (fast_hot) | schematic | 5 mV | 3.2 mV |
+| comparator_decide (project) | 1.54 ns (slow_cold) | schematic | 20 ns | 18.5 ns |
+| comparator_kickback (project) | 1.82 mV (fast_hot) | schematic | 5 mV | 3.2 mV |
 | comparator_threshold_step (project), signal inputs 15 mV under VMID | 23.3 mV (slow_cold), 21.8 to 23.3 mV over the corners: not met, pending | schematic | 20 mV within 0.5 mV | -2.8 mV |
 | trim_rejects (project), good parts rejected by the trim | 0 of 20 | model | 0 | |
 
 The planted faults were each caught in that run: the Miller capacitors at a tenth turn pm_int1 to
 22.7 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
-sub-string one unit low on the main string takes the SNDR to 49.3 to 52.4 dB in all 20 model runs.
+sub-string one unit low on the main string takes the SNDR to 48.8 to 52.9 dB in all 20 model runs.
 
-The SNDR meets the stretch goal of 78 dB at slow_cold in every sample, but not at fast_hot, where the
-OTA's estimated noise is largest, nor in some samples at tt and slow_hot. The crossings of the
+The SNDR meets the stretch goal of 78 dB at tt and slow_cold in every sample, but not at fast_hot,
+where the OTA's estimated noise is largest, nor in two samples at slow_hot. The crossings of the
 specification's ranges are in doc/crossings.md (run before this revision's changes to the OTA and
 the reset switches, and not rerun).
 
@@ -127,8 +127,9 @@ the reset switches, and not rerun).
   it at fast_hot before (N32, N33).
 - Comparators: the offset bench drives the signal inputs 15 mV under VMID, the low end of that
   range. There the threshold pair still outweighs the signal pair, so the 20 mV threshold step reads
-  21.8 to 23.3 mV and comparator 4's offset sigma 10.11 mV at slow_hot. Both rows are pending, with
-  three recorded attempts at the cell (N27, N28, N31, N33).
+  21.8 to 23.3 mV. That row is pending, with three recorded attempts at the cell (N27, N28, N33).
+  The latch pair is four times larger, because its mismatch set most of the offset, and the offset
+  sigmas fell from up to 10.1 mV to at most 7.5 mV (N31, N34).
 - The model bench takes every OTA figure of a seed from one OTA instance on one fixture. Before the
   OTA's load change its slew read 4.24e7 V/s at tt against 3.76e7 V/s from the whole core, a
   difference not yet explained and not rerun since.
@@ -194,7 +195,7 @@ results above. The model bench draws its own mismatch of the same blocks at each
 
 | Rows | Samples | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench) | 20 | 10 mV | 6.6 to 9.5 mV | 7.1 to 10.1 mV (slow_hot); comparator 4 is not met and pending |
+| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench) | 20 | 10 mV | 5.9 to 7.3 mV | 6.0 to 7.5 mV (slow_hot) |
 | cap_cin1_cdac1, Cin1/Cdac1 sigma, each side (caps bench) | 30 | 667 ppm | 215 and 290 ppm | 218 and 295 ppm (fast_hot) |
 | cap_cin1_cf1, Cin1/Cf1 sigma, each side | 30 | 3333 ppm | 207 and 198 ppm | 210 and 202 ppm (fast_hot) |
 | cap_c2d_cf2, C2d/Cf2 sigma, each side | 30 | 3333 ppm | 644 and 731 ppm | 655 and 743 ppm (fast_hot) |
@@ -204,8 +205,7 @@ results above. The model bench draws its own mismatch of the same blocks at each
 
 The capacitor limits follow from the gain trim: at 667 ppm three sigma of Cin1/Cdac1 equal one 0.2 %
 trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. At 20 samples
-a sigma estimate is uncertain by about 16 %, so comparator 4's 10.11 mV does not differ
-significantly from the others, but the row counts the figure as drawn.
+a sigma estimate is uncertain by about 16 %.
 
 ## Run time
 
@@ -234,35 +234,36 @@ kept:
    tap time-constant runs, which no sampled row reads (from about 18 s to about 1 s a sample), and
    the power bench bypasses idle devices (528 s against 574 s, the same power to six digits).
 
-The whole of `.ci/run` on a clean clone at commit 3b1614e took `make test: 1405.01 s wall, 8430.39 s
-user, 121.49 s system CPU` on this 8-core machine, 23.4 min of wall time and 142.5 min of CPU,
-within the aims of 30 min and 200 min. The CI run of the previous revision (commit b47ab8e) had
-printed 4,589 s wall and 28,539 s of user CPU, on the CI service's own machine, which these figures
-do not measure. On this machine the sign-off of that revision alone (`signoff run --only spec`, with
-other simulations running beside it) took 2,118 s wall and 11,410 s of user CPU.
+The whole of `.ci/run` on a clean clone at commit 7bb52aa took `make test: 1080.88 s wall, 6463.03 s
+user, 107.16 s system CPU` on this 8-core machine, 18.0 min of wall time and 109.5 min of CPU, within
+the aims of 30 min and 200 min. At commit 3b1614e, the same but for the comparator's latch pair, it
+took 1,405 s wall and 142.5 min of CPU, so runs of nearly the same tree on this machine differ by
+about a quarter. The CI run on record for the previous revision (commit b47ab8e) printed 4,589 s
+wall and 28,539 s of user CPU. On this machine the sign-off of that revision alone (`signoff run
+--only spec`, with other simulations running beside it) took 2,118 s wall and 11,410 s of user CPU.
 
 Every simulation of the sign-off runs on one thread. The time that each bench's runs took in the CI
-run above (from the run folders' files, all eight cores busy):
+run at commit 7bb52aa (from the run folders' files, all eight cores busy):
 
 | Bench | Runs | Sum of run times | Longest run | Time-out |
 |---|---|---|---|---|
-| agree (three whole-macro runs and the block decks a corner) | 4 | 62.3 min | 973 s | 150 min |
-| convert | 2 | 20.8 min | 633 s | 60 min |
-| model | 20 | 13.0 min | 46 s | 30 min |
-| offset | 44 | 8.4 min | 16 s | 10 min |
-| release | 24 | 7.3 min | 27 s | 5 min |
-| settle | 4 | 7.1 min | 126 s | 15 min |
-| power | 1 | 6.1 min | 364 s | 60 min |
-| ota_match | 4 | 3.7 min | 61 s | 10 min |
-| wake | 4 | 3.7 min | 59 s | 5 min |
-| comparator | 4 | 2.8 min | 48 s | 5 min |
-| string | 44 | 2.4 min | 28 s | 5 min |
-| flow | 1 | 1.6 min | 94 s | 40 min |
-| stability, caps, powerdown, logic | 66 | 2.0 min | 22 s | 5 to 10 min |
+| agree (three whole-macro runs and the block decks a corner) | 4 | 45.1 min | 696 s | 150 min |
+| convert | 2 | 15.9 min | 478 s | 60 min |
+| model | 20 | 10.9 min | 39 s | 30 min |
+| offset | 44 | 7.6 min | 13 s | 10 min |
+| settle | 4 | 6.2 min | 104 s | 15 min |
+| release | 20 | 4.8 min | 18 s | 5 min |
+| power | 1 | 4.4 min | 261 s | 60 min |
+| wake | 4 | 3.2 min | 53 s | 5 min |
+| ota_match | 4 | 2.5 min | 39 s | 10 min |
+| comparator | 4 | 2.1 min | 34 s | 5 min |
+| string | 44 | 1.8 min | 17 s | 5 min |
+| flow | 1 | 1.4 min | 87 s | 40 min |
+| stability, caps, powerdown, logic | 66 | 1.8 min | 23 s | 5 to 10 min |
 
-Every time-out is at least 1.5 times the longest run. The planted faults took 314 s of wall time
-and the OTA's own sign-off 14 s. On 2 cores the same CPU would take about 71 min of wall time, and the
-longest chain, one corner's agree bench, about 16 min.
+Every time-out is at least 1.5 times the longest run. The planted faults took 290 s of wall time
+and the OTA's own sign-off 9 s. On 2 cores the same CPU would take about 55 min of wall time, and
+the longest chain, one corner's agree bench, about 12 min.
 
 ## Documents
 

@@ -65,13 +65,13 @@ settling samples, picks the nearest code, and rejects a part whose remeasured er
 The table below is written by doc/plots/table.py from the values of the sign-off run that it names.
 
 <!-- TABLE -->
-Every figure is the worst over the corners and samples of its row, from the CI run of .ci/run on a clean clone at commit 3b1614e (8 cores).
+Every figure is the worst over the corners and samples of its row, from the CI run of .ci/run on a clean clone at commit 7bb52aa (8 cores).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| SNDR at -6 dBFS and 1 kHz, 10 kHz band (model, fixed-seed mismatch from transistor benches) | at least 72 dB | 77.44 | fast_hot sample 4 | model, block figures from transistors (OTA extracted) |
-| SNDR stretch goal (model, fixed-seed mismatch) | at least 78 dB | 77.44 | fast_hot sample 4 | model, block figures from transistors (OTA extracted) |
-| Gain error after the production trim, magnitude, % of full scale (model, fixed-seed mismatch) | at most 0.25 % | 0.1403 | slow_cold sample 5 | model, block figures from transistors (OTA extracted) |
+| SNDR at -6 dBFS and 1 kHz, 10 kHz band (model, fixed-seed mismatch from transistor benches) | at least 72 dB | 77.54 | fast_hot sample 4 | model, block figures from transistors (OTA extracted) |
+| SNDR stretch goal (model, fixed-seed mismatch) | at least 78 dB | 77.54 | fast_hot sample 4 | model, block figures from transistors (OTA extracted) |
+| Gain error after the production trim, magnitude, % of full scale (model, fixed-seed mismatch) | at most 0.25 % | 0.09737 | fast_hot sample 2 | model, block figures from transistors (OTA extracted) |
 | Gain error before trim, magnitude, % of full scale, stretch goal (model, fixed-seed mismatch) | at most 1 % | 0.3036 | fast_hot sample 2 | model, block figures from transistors (OTA extracted) |
 | Model against transistors, mean of the first 128 codes from reset at 0 and +-50% of full scale, worst difference | at most 1 % FSR | 0.1953 | slow_cold | model against transistors (OTA extracted) |
 | Integrator settling error 250 ns after a full-scale step, worse of the two integrators (extracted OTA) | at most 0.1 % | 0.02207 | slow_hot | transistors, OTA extracted |
@@ -79,7 +79,7 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | OTA phase margin as integrator 2 (extracted OTA) | at least 55 deg | 79.27 | fast_hot | transistors, OTA extracted |
 | Common-mode feedback loop phase margin, worse of the two integrator configurations | at least 45 deg | 72.55 | fast_hot | transistors, OTA extracted |
 | Power-down release to bias current within 1% and OTA output common mode within 5 mV (transistors) | at most 6.25 us | 3.389 | fast_hot | transistors, OTA extracted |
-| Active power, supply and reference together (transistors) | at most 600 uW | 375.6 | tt | transistors, OTA extracted |
+| Active power, supply and reference together (transistors) | at most 600 uW | 375.7 | tt | transistors, OTA extracted |
 | Power-down current, supply and reference together, clock held (transistors) | at most 2 uA | 1.047 | fast_hot | transistors, OTA extracted |
 | Whole circuit from reset, mean of the first 128 codes against DC inputs of 0 and +-50% of full scale, worst magnitude (transistors) | at most 1 % FSR | 0.1953 | tt | transistors, OTA extracted |
 | Whole circuit from power-down release through its wake sequence, mean of the first 128 valid codes at the trim points of +-80% of full scale (transistors) | at most 1 % FSR | 0.2344 | tt vin_frac=-0.8 | transistors, OTA extracted |
@@ -92,8 +92,8 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | Worst +-t/2 level against t/2 over all 16 trim codes, ppm of full scale (schematic) | at most 100 ppm | 18.32 | slow_hot | schematic |
 | Largest DAC tap time constant with its switch and Cdac1 load (schematic) | at most 10 ns | 9.424 | slow_hot | schematic |
 | Power-down cut switches of the string in total (schematic) | at most 20 ohm | 17.42 | slow_cold | schematic |
-| Comparator decision after LATCH rises, 1 mV overdrive, worse sign (schematic) | at most 20 ns | 1.273 | slow_cold | schematic |
-| Peak kickback on a signal input through 5 kOhm and 0.3 pF (schematic) | at most 5 mV | 1.808 | fast_hot | schematic |
+| Comparator decision after LATCH rises, 1 mV overdrive, worse sign (schematic) | at most 20 ns | 1.536 | slow_cold | schematic |
+| Peak kickback on a signal input through 5 kOhm and 0.3 pF (schematic) | at most 5 mV | 1.822 | fast_hot | schematic |
 | Smallest Vds - Vdsat over the OTA devices meant to be saturated, both integrator set-ups (extracted OTA, each margin from a copy of the device at its schematic size driven by the node voltages) | at least 50 mV | 166.5 | slow_cold | transistors, OTA extracted |
 | OTA tail current at the operating point of the loop fixture, 20 uA by design; a dead point reads zero (extracted OTA, from a copy of the tail device driven by its node voltages) | 15 to 25 uA | 18.57 | slow_cold | transistors, OTA extracted |
 | Integrator 1 step from reset for a full-scale input, -500 mV within 2 %, before the settling figure counts (extracted OTA) | -510 to -490 mV | -501.9 | fast_hot | transistors, OTA extracted |
@@ -105,7 +105,7 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | Integrator 1 state left by reset, magnitude, in every mismatch sample, OTA offset included (extracted OTA) | at most 1 mV | 0.06104 | tt sample 3 | transistors, OTA extracted |
 | Integrator 2 state left by reset, magnitude, in every mismatch sample, OTA offset included (extracted OTA) | at most 1 mV | 0.3807 | tt sample 3 | transistors, OTA extracted |
 | Offset of a comparator whose thresholds are set 20 mV apart through 5 kOhm with no capacitance, read by the binary search: kickback on the threshold pins shrinks it (schematic) | 19.5 to 20.5 mV | 23.34 | slow_cold | schematic |
-| Comparator offset sigma, each of the four comparators (20 samples) | at most 10 mV | 10.11 | slow_hot, sigma of 20 samples | schematic |
+| Comparator offset sigma, each of the four comparators (20 samples) | at most 10 mV | 7.504 | slow_hot, sigma of 20 samples | schematic |
 | Cin1/Cdac1 (p side) against the drawn 15/16, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 667 ppm | 218.2 | fast_hot, sigma of 30 samples | schematic |
 | Cin1/Cdac1 (n side) against the drawn 15/16, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 667 ppm | 294.7 | fast_hot, sigma of 30 samples | schematic |
 | Cin1/Cf1 (p side) against the drawn 1/2, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 210.2 | fast_hot, sigma of 30 samples | schematic |
@@ -119,10 +119,9 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | Worst setup or hold slack of the routed control logic, slow corner at -40 C (ss_n40C_1v60), 5% derate | at least 0 ns | 0.2925 | ss_n40C_1v60 Liberty | routed netlist (OpenROAD) |
 <!-- END TABLE -->
 
-Two rows are not met and stand in the pending list. The 20 mV threshold step reads 21.8 to 23.3 mV,
+One row is not met and stands in the pending list. The 20 mV threshold step reads 21.8 to 23.3 mV,
 because with the signal inputs 15 mV under VMID the comparator's threshold pair carries more current
-than its signal pair, and comparator 4's offset sigma reads 10.11 mV at slow_hot against 10 mV. The
-design notes give the causes and the attempts (N27, N28, N31 to N33).
+than its signal pair. The design notes give the cause and the attempts (N27, N28, N33).
 
 ## Plots
 
@@ -137,7 +136,8 @@ The model's output spectrum at -6 dBFS (model bench at tt, nominal block figures
 
 Integrator outputs for a full-scale input from reset (settle bench at tt, OTA extracted). x1 steps
 by -500 mV in phase A and x2 by -250 mV in phase B, each with the OTA coming from the other
-integrator's state.
+integrator's state. The bench holds each phase 1 us longer than the modulator does, so that the
+settled value can be read.
 
 ![Loop gain](loop_gain.png)
 

@@ -452,7 +452,7 @@ Every figure is on the extracted OTA unless noted.
   at fast_hot before. The swings within a sample reach about 35 mV either way.
 - The offset bench now drives the signal inputs 15 mV under VMID. Offset sigmas over 20 samples read
   8.27, 7.65, 6.64 and 9.46 mV at tt and 9.04, 8.33, 7.10 and 10.11 mV at slow_hot (`signoff sim`,
-  schematic). Comparator 4 at slow_hot stays 1 % over its row and is pending (N31). The threshold
+  schematic). Comparator 4 at slow_hot stayed 1 % over its row until the latch pair was enlarged (N34). The threshold
   step reads 22.4 mV at tt, 23.3 mV at slow_cold, 22.4 mV at slow_hot and 21.8 mV at fast_hot, still
   outside 20 +-0.5 mV and pending.
 
