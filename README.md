@@ -109,8 +109,8 @@ sub-string one unit low on the main string takes the SNDR to 48.8 to 52.9 dB in 
 
 The SNDR meets the stretch goal of 78 dB at tt and slow_cold in every sample, but not at fast_hot,
 where the OTA's estimated noise is largest, nor in two samples at slow_hot. The crossings of the
-specification's ranges are in doc/crossings.md (run before this revision's changes to the OTA and
-the reset switches, and not rerun).
+specification's ranges are in doc/crossings.md (`make crossings` at commit b9adb80, all 15 rows
+met).
 
 ## Changes in this revision
 

@@ -19,10 +19,12 @@ specification's row of the same name.
 ## Run
 
 All figures below come from one run of `make crossings` (`signoff run -j 3 signoff/crossings.toml`)
-on 2026-12-23, after the main string went to five strips a unit (Design notes, N5). The OTA is its
-extracted layout (Magic, capacitance only, from `layout/ota.tcl`), and every other block is its
-schematic. The run took 3 min 19 s on three cores and 541 s of CPU time. Its last line was
-"SIGNOFF PASS crossings: 2 passed", with all 15 rows met.
+on 2026-12-23 at commit b9adb80, with the balanced OTA loads (Design notes, N32), the wider reset
+switches of integrator 2 (N30) and the larger comparator latch pair (N34). The OTA is its extracted
+layout (Magic, capacitance only, from `layout/ota.tcl`), and every other block is its schematic. The
+run took 291 s on three cores and 808 s of CPU time. Its last line was "SIGNOFF PASS crossings: 2
+passed", with all 15 rows met. The settle bench now compares x at 250 ns with the settled value of a
+held phase (N25), so its settling figures are larger than in earlier runs.
 
 ## Results
 
@@ -30,21 +32,21 @@ A value in bold misses its limit.
 
 | Row | Limit | Unit | slow_cold_typical_rc | fast_hot_low_supply | slow_devices_low_rc | fast_devices_high_rc |
 |---|---|---|---|---|---|---|
-| settling | at most 0.1 | % | 0.00090 | 0.00010 | 0.0045 | 0.00009 |
-| pm_int1 | at least 55 | deg | 82.9 | 70.1 | 73.3 | 80.3 |
-| pm_int2 | at least 55 | deg | 90.1 | 80.0 | 83.1 | 92.7 |
-| pm_cmfb | at least 45 | deg | 78.3 | 74.8 | 75.6 | 79.1 |
+| settling | at most 0.1 | % | 0.0175 | 0.0065 | 0.0064 | 0.0029 |
+| pm_int1 | at least 55 | deg | 81.3 | 68.5 | 71.7 | 78.9 |
+| pm_int2 | at least 55 | deg | 88.1 | 78.3 | 81.4 | 90.9 |
+| pm_cmfb | at least 45 | deg | 77.5 | 72.5 | 73.4 | 78.2 |
 | ota_sat_margin | at least 50 | mV | 166.5 | 220.7 | 173.8 | 215.1 |
 | ota_tail_current | 15 to 25 | uA | 18.57 | 20.10 | 19.73 | 20.19 |
-| settle_step_int1 | -510 to -490 | mV | -499.9 | -499.7 | -499.9 | -499.8 |
-| settle_step_int2 | -255 to -245 | mV | -246.5 | -246.7 | -246.2 | -247.4 |
-| wakeup | at most 6.25 | us | 3.29 | 3.12 | 3.28 | 3.11 |
+| settle_step_int1 | -510 to -490 | mV | -499.9 | -500.4 | -500.6 | -500.9 |
+| settle_step_int2 | -255 to -245 | mV | -249.1 | -249.3 | -249.3 | -249.6 |
+| wakeup | at most 6.25 | us | 3.38 | 3.27 | 3.40 | 3.31 |
 | string_levels | at most 100 | ppm | 10.4 | 3.1 | 9.4 | 3.1 |
 | string_half_levels | at most 100 | ppm | 11.0 | 3.3 | 10.0 | 3.9 |
 | string_tap_tau | at most 10 | ns | 7.09 | 5.52 | 5.55 | 8.54 |
 | string_cut | at most 20 | ohm | 17.4 | 14.4 | 16.2 | 12.0 |
-| comparator_decide | at most 20 | ns | 1.27 | 0.74 | 1.07 | 0.65 |
-| comparator_kickback | at most 5 | mV | 0.64 | 1.54 | 0.86 | 1.45 |
+| comparator_decide | at most 20 | ns | 1.53 | 0.85 | 1.20 | 0.74 |
+| comparator_kickback | at most 5 | mV | 0.64 | 1.55 | 0.87 | 1.46 |
 
 At the locked corners string_cut is judged at slow_cold alone. Here it runs at every crossing. The
 smallest saturation margin is the tail device's at every crossing.
