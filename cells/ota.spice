@@ -31,8 +31,8 @@ xm1n xn inni tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 
 xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16                 $ 20 uA, 2x the NMOS diode
 
 * FIRST-STAGE LOADS
-* Each side has a fixed PMOS (about 5 uA) and one steered by the CMFB (about 5.5 uA at tt). The layout
-* draws every load as two halves, whose narrow-width shift is not in this schematic.
+* Each side has a fixed PMOS and one steered by the CMFB. The layout draws every load as two halves,
+* whose narrow-width shift is not in this schematic.
 xm3p xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98                    $ 1.7 um: with 2.2 um cmfb sat 28 mV under vcmr (extracted, tt)
 xm3n xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98
 xm4p xp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78                  $ CMFB share, 1:1 with the CMFB diode
