@@ -32,8 +32,21 @@ rrstb rst_b vdd 1k
 xota vdd vss sum1p sum1n sum2p sum2n outp outn o1p o1n o2p o2n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b vmid ib pd pd_b ota
 xnet vdd vss inp inn dac_p dac_n vcmi vmid sum1p sum1n n1p n1n sum2p sum2n n2p n2n outp outn
 + p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b sc_network
-ccompp outp vss 180f $ estimated input load of four comparators, each tracking on a 32 fF hold capacitor
-ccompn outn vss 180f
+
+* COMPARATORS
+* The four comparators track in reset, LATCH low, with their thresholds from the string's taps.
+vth3 th3_s vss {vrefn + (vrefp - vrefn) * 38 / 64}
+vth2 th2_s vss {vrefn + (vrefp - vrefn) * 34 / 64}
+vth1 th1_s vss {vrefn + (vrefp - vrefn) * 30 / 64}
+vth0 th0_s vss {vrefn + (vrefp - vrefn) * 26 / 64}
+rth3 th3_s th3 2k
+rth2 th2_s th2 2k
+rth1 th1_s th1 2k
+rth0 th0_s th0 2k
+xcmp3 vdd vss outp outn th3 th0 vss q3 qb3 comparator
+xcmp2 vdd vss outp outn th2 th1 vss q2 qb2 comparator
+xcmp1 vdd vss outp outn th1 th2 vss q1 qb1 comparator
+xcmp0 vdd vss outp outn th0 th3 vss q0 qb0 comparator
 
 * DC PATHS
 * Each summing node is tied at DC to the opposite feedback plate less that plate pair's common mode plus
