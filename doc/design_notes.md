@@ -468,3 +468,18 @@ Every figure is on the extracted OTA unless noted.
   comparator bench reads decisions of 0.93 ns at tt, 1.54 ns at slow_cold, 1.21 ns at slow_hot and
   0.79 ns at fast_hot (1.27 ns at slow_cold before) and kickback of 1.18, 0.63, 0.54 and 1.82 mV.
   The threshold step is unchanged at 22.4 mV (tt and slow_hot).
+
+## N35. String units of four strips, sized on the drawing grid
+- Seen: with five strips a unit, no placement can put every unit's strips in mirrored pairs about
+  the array's centre, so a linear gradient would move the taps by their prefix's centroid (N36).
+  The widths and sub-string lengths were also written to 0.1 nm, finer than Magic's 5 nm grid, so
+  the drawn string would not have been the simulated one.
+- Fix: four strips of 7.165 um (the width of five at 5.73 um, 241.4 ohm a unit) and 6.300 um for the
+  units that a sub-string spans. cells/gen/string_dac.py snaps every width and length to 5 nm. The
+  sub-string takes up what the narrowed width leaves (4,003 ohm), so the spanned pair and its
+  sub-string still equal two plain units. Each sub-string piece's length is snapped against the
+  running total of the pieces before it, because snapping each piece alone added up to 3.6 ppm at a
+  half-level tap.
+- String bench, schematic (`signoff sim`): level_error 0.72 ppm at tt and 16.95 ppm at slow_hot,
+  half_error 0.74 and 17.87 ppm, tap tau 6.92 and 9.43 ns, cut 14.1 and 18.1 ohm, against 0.55 and
+  16.97 ppm, 0.53 and 18.32 ppm, 6.92 and 9.42 ns with five strips.
