@@ -40,14 +40,19 @@ $(LOGIC)/ctrl_gates.spice: rtl/ctrl.sv logic/synth.ys logic/cell_netlist.py top/
 	python3 logic/cell_netlist.py finish $(LOGIC)/ctrl_raw.spice $(CELLS)/spice/sky130_fd_sc_hd.spice \
 	  $(LOGIC)/cells_tt.lib top/ctrl_gates_wrap.spice $@ --config $(CONFIG)
 
-# OTA core drawn from the kit's device generators
+# OTA core and comparator drawn from the kit's device generators
 .PHONY: layout
 
-layout: build/gds/ota.gds
+layout: build/gds/ota.gds build/gds/comparator.gds
 
 build/gds/ota.gds: layout/ota.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl > build/gds/ota.log 2>&1 || (tail -20 build/gds/ota.log; exit 1)
+	test -s $@
+
+build/gds/comparator.gds: layout/comparator.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl > build/gds/comparator.log 2>&1 || (tail -20 build/gds/comparator.log; exit 1)
 	test -s $@
 
 # datasheet plots from typical-corner runs and from CI's values, so after make test
@@ -58,3 +63,4 @@ PYTHON_EXE ?= python3
 plots: logic layout
 	python3 doc/plots/make.py
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/comparator.gds doc/comparator_layout.png
