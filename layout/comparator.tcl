@@ -75,7 +75,7 @@ proc place {cell x y {orientation 0}} {
 # from any track that one side's nodes meet and the other's do not, as such a neighbour gave
 # several millivolts of offset.
 set groups {
-    vss {hold_thp hold_thn} {thp thn} {inp inn} {hold_inp hold_inn}
+    vss {inp inn} {hold_inp hold_inn} {thp thn} {hold_thp hold_thn}
     tail sample {da db} shield outa outb shield {sa sb} q qb
     latch sample_up sample_b {qb_mid q_mid} vdd latch_late sample_mid latch_late_b
 }
@@ -300,7 +300,7 @@ set pairs_edge [expr {max($pairs_edge, $edge(upper,b))}]
 # SAMPLING CLOCK
 # Its NMOS devices sit in the PMOS row beyond the well, so that no net of the clock crosses the
 # channel but sample, once, at the well's edge. Drawn in the NMOS row, the clock's wiring made
-# SAMPLE rise late enough that the held nodes missed a 50 mV step at slow_cold.
+# SAMPLE rise 5 ns after LATCH fell at slow_cold, against 3 ns here and 0.7 ns in the schematic.
 single upper b $pstd 0.84 0.15 {sample_b vdd} sample_up
 single upper b $pstd 0.84 0.15 {sample_up sample_mid} latch_late
 single upper b $pstd 0.84 0.15 {sample_mid vdd} latch
@@ -349,8 +349,8 @@ foreach x [list [expr {$left(upper) + 0.5}] [expr {$well_edge - 0.5}]] {
 # Above the PMOS row, mirrored about the axis, inputs inner and thresholds outer. The generator puts
 # the plate 0.73 um left of the cell's origin, and its via3 column on the other side. Each plate
 # is reached on metal4 straight up from the PMOS switch's hold column, so the held node carries
-# no wire of its own through the channel. Routed round the NMOS row, the plates' wiring added
-# 15 fF to each held node, which then missed a 50 mV step at slow_cold.
+# no wire of its own through the channel. Routed round the NMOS row, the plates' wiring gave each
+# held node 15 fF, against 10 to 12 fF here.
 set size 4.0
 set cy [expr {$upper + 6.7}]
 set low [expr {$cy - $size / 2.0}]
@@ -394,8 +394,8 @@ stack $bus_x $y
 
 # TRACKS AND LABELS
 # A net of both sides runs as far left as right over the paired devices, so every drop of one side
-# crosses the same tracks as its mirror image. The tail's track ran right only and put 0.1 fF more
-# of it on side a's gates.
+# crosses the same tracks as its mirror image. Tail and sample tracks that ran right only put
+# 0.02 to 0.1 fF more of them on side a's gates, and up to a millivolt of offset.
 set ports {vdd vss inp inn thp thn latch q qb}
 foreach group $groups {
     if {$group eq "shield"} continue
@@ -404,7 +404,7 @@ foreach group $groups {
         set xs [lsort -real $reach($net)]
         set x1 [expr {[lindex $xs 0] - 0.2}]
         set x2 [expr {[lindex $xs end] + 0.2}]
-        if {[llength $group] == 1 && $x1 < 0 && $x2 > 0 && $net ne "sample"} {
+        if {[llength $group] == 1 && $x1 < 0 && $x2 > 0} {
             set x1 [expr {min($x1, -min($x2, $pairs_edge))}]
             set x2 [expr {max($x2, min(-$x1, $pairs_edge))}]
         }
