@@ -15,8 +15,8 @@ xthp db hold_thp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * SAMPLE falls with LATCH and rises about half a nanosecond after LATCH falls, so the switches open
 * before the tail pulls down and close only after the reset has given back the channel charge of the
 * input pairs. The tail shares LATCH, so a slow LATCH edge lets some of that charge out first.
-xlate1_n latch_late_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, sets the delay
-xlate1_p latch_late_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, sets the delay
+xlate1_n latch_late_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the delay, at l=1 the drawn wiring tripled it at slow_cold
+xlate1_p latch_late_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xlate1_n
 xlate2_n latch_late latch_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest
 xlate2_p latch_late latch_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest
 xsample_pa sample_mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pmos, twice the nmos

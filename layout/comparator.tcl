@@ -305,11 +305,11 @@ single upper b $pstd 0.84 0.15 {sample_b vdd} sample_up
 single upper b $pstd 0.84 0.15 {sample_up sample_mid} latch_late
 single upper b $pstd 0.84 0.15 {sample_mid vdd} latch
 single upper b $pstd 0.42 0.15 {latch_late vdd} latch_late_b
-single upper b $pstd 0.42 1 {latch_late_b vdd} latch
+single upper b $pstd 0.42 0.45 {latch_late_b vdd} latch
 set well_edge [expr {$edge(upper,b) + 1.2}]
 set link [expr {$well_edge + 0.5}]
 set edge(upper,b) [expr {$well_edge + 1.5}]
-single upper b $nstd 0.42 1 {latch_late_b vss} latch
+single upper b $nstd 0.42 0.45 {latch_late_b vss} latch
 single upper b $nstd 0.42 0.15 {latch_late vss} latch_late_b
 single upper b $nstd 0.42 0.15 {sample_up vss} latch
 single upper b $nstd 0.42 0.15 {sample_up vss} latch_late
