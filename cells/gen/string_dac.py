@@ -13,8 +13,9 @@ LENGTH_GROWTH = 0.247
 
 # MAIN STRING
 UNITS = 64
-MAIN_STRIPS = 5  # five, not three, to bring the tap time constant under 10 ns at slow_hot
-MAIN_WIDTH = 5.73
+MAIN_STRIPS = 4  # the width of five 5.73 um strips, which brought the tap time constant under 10 ns at slow_hot
+MAIN_WIDTH = 7.165  # an even count lets the layout mirror every unit's strips about the array's centre
+GRID = 0.005
 STRIP_LENGTH = 20.0
 
 # SUB-STRINGS
@@ -23,6 +24,10 @@ SUB_WIDTH = 14.0  # narrow to keep poly capacitance off the level taps
 SUB_STRIP_OHM = 60.0
 T0 = 15.0 / 16.0
 CODES = 16
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def strip_ohm(width, length):
@@ -69,13 +74,20 @@ def compensated_unit_ohm(unit_ohm):
     return unit_ohm * SUB_OHM / (SUB_OHM - span_ohm)
 
 
-def sub_string_pieces(position, low_node):
+# The narrowed width is snapped to the drawing grid and the sub-string takes up the rest, so
+# the spanned pair in parallel with it still equals two plain units exactly.
+def sub_ohm_for(unit_ohm, narrowed_unit_ohm):
+    plain, narrowed = SPAN * unit_ohm, SPAN * narrowed_unit_ohm
+    return plain * narrowed / (narrowed - plain)
+
+
+def sub_string_pieces(position, low_node, sub_ohm):
     taps = sorted(((position(trim_ratio(code)), code) for code in range(CODES)))
     edges = [low_node] + [p for p, _ in taps] + [low_node + SPAN]
     pieces = []
     for index in range(len(edges) - 1):
         fraction = (edges[index + 1] - edges[index]) / SPAN
-        pieces.append(fraction * SUB_OHM)
+        pieces.append(fraction * sub_ohm)
     order = [code for _, code in taps]
     return pieces, order
 
@@ -108,7 +120,8 @@ def emit():
     main_ohm = strip_ohm(MAIN_WIDTH, STRIP_LENGTH)
     unit_ohm = main_ohm / MAIN_STRIPS
     compensated_strip = compensated_unit_ohm(unit_ohm) * MAIN_STRIPS
-    compensated_width = width_for(compensated_strip, STRIP_LENGTH)
+    compensated_width = snap(width_for(compensated_strip, STRIP_LENGTH))
+    sub_ohm = sub_ohm_for(unit_ohm, strip_ohm(compensated_width, STRIP_LENGTH) / MAIN_STRIPS)
     spanned = set()
     for _, low in SUB_STRINGS.values():
         spanned.update(range(low + 1, low + SPAN + 1))
@@ -134,7 +147,7 @@ def emit():
     add("")
 
     add(f"* MAIN STRING")
-    add(f"* Five strips of w={MAIN_WIDTH} l={STRIP_LENGTH} a unit ({unit_ohm:.1f} ohm) keep the level")
+    add(f"* Four strips of w={MAIN_WIDTH} l={STRIP_LENGTH} a unit ({unit_ohm:.1f} ohm) keep the level")
     add("* sigma under 1e-4 with heads and the tap time constant under 10 ns. Units spanned by a")
     add("* sub-string are narrowed so that the pair in parallel with its sub-string equals two plain")
     add("* units. Every strip has the same length, so head and body keep the same share and the ratios")
@@ -143,11 +156,11 @@ def emit():
         width = compensated_width if unit in spanned else MAIN_WIDTH
         low, high = main_node(unit - 1), main_node(unit)
         for strip in range(MAIN_STRIPS):
-            add(f"xu{unit}_{strip} {high} {low} vss sky130_fd_pr__res_high_po w={width:.4f} l={STRIP_LENGTH}")
+            add(f"xu{unit}_{strip} {high} {low} vss sky130_fd_pr__res_high_po w={width:.3f} l={STRIP_LENGTH}")
     add("")
 
     add("* TRIM SUB-STRINGS")
-    add(f"* Each spans two main units with {SUB_OHM:.0f} ohm. Pieces are series strips of w={SUB_WIDTH}")
+    add(f"* Each spans two main units with {sub_ohm:.0f} ohm. Pieces are series strips of w={SUB_WIDTH}")
     add(f"* near {SUB_STRIP_OHM:.0f} ohm, lengths set so that tap k sits exactly at t0/(1+g_k).")
     add("* The strips are narrow because their poly-to-substrate capacitance (about 0.33 pF a")
     add("* sub-string, against 1.3 pF at w=30) sits on the level taps and sets much of the tap time")
@@ -155,16 +168,21 @@ def emit():
     add("* corners, because the spanned main units carry only 5% of head.")
     report = {}
     for name, (position, low) in SUB_STRINGS.items():
-        pieces, order = sub_string_pieces(position, low)
+        pieces, order = sub_string_pieces(position, low, sub_ohm)
         nodes = [main_node(low)] + [f"{name}_k{code}" for code in order] + [main_node(low + SPAN)]
         count = 0
+        wanted = drawn = 0.0
         for index, ohm in enumerate(pieces):
             strips = max(1, round(ohm / SUB_STRIP_OHM))
-            length = length_for(ohm / strips, SUB_WIDTH)
             chain = [nodes[index]] + [f"{name}_p{index}_{s}" for s in range(1, strips)] + [nodes[index + 1]]
             for s in range(strips):
+                # Each length is snapped to the grid against the running total, so the rounding
+                # never adds up along the sub-string.
+                wanted += ohm / strips
+                length = snap(length_for(wanted - drawn, SUB_WIDTH))
+                drawn += strip_ohm(SUB_WIDTH, length)
                 add(f"xs{name}_{index}_{s} {chain[s + 1]} {chain[s]} vss sky130_fd_pr__res_high_po"
-                    f" w={SUB_WIDTH} l={length:.4f}")
+                    f" w={SUB_WIDTH} l={length:.3f}")
                 count += 1
         report[name] = (pieces, count)
         add("")
