@@ -40,14 +40,21 @@ $(LOGIC)/ctrl_gates.spice: rtl/ctrl.sv logic/synth.ys logic/cell_netlist.py top/
 	python3 logic/cell_netlist.py finish $(LOGIC)/ctrl_raw.spice $(CELLS)/spice/sky130_fd_sc_hd.spice \
 	  $(LOGIC)/cells_tt.lib top/ctrl_gates_wrap.spice $@ --config $(CONFIG)
 
-# OTA core drawn from the kit's device generators
+# OTA core and reference string drawn from the kit's device generators
 .PHONY: layout
 
-layout: build/gds/ota.gds
+layout: build/gds/ota.gds build/gds/string_dac.gds
 
 build/gds/ota.gds: layout/ota.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl > build/gds/ota.log 2>&1 || (tail -20 build/gds/ota.log; exit 1)
+	test -s $@
+
+# the placement file beside it feeds tests/test_string_placement.py
+build/gds/string_dac.gds: layout/string_dac.tcl cells/string_dac.spice
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/string_dac.tcl > build/gds/string_dac.log 2>&1 || (tail -20 build/gds/string_dac.log; exit 1)
 	test -s $@
 
 # datasheet plots from typical-corner runs and from CI's values, so after make test
@@ -58,3 +65,4 @@ PYTHON_EXE ?= python3
 plots: logic layout
 	python3 doc/plots/make.py
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/string_dac.gds doc/string_dac_layout.png
