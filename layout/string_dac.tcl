@@ -42,21 +42,30 @@ proc via3 {x y} {
 proc stack {x y top} {
     via1 $x $y
     if {$top >= 3} {via2 $x $y}
-    if {$top >= 4} {via3 $x $y}
+    if {$top >= 4} {
+        via3 $x $y
+        pad metal3 $x $y 0.19 0.35
+    }
 }
 
 # arrays of cuts over an area, each layer enclosing the cuts
 proc cuts {contact x1 y1 x2 y2} {
     set below [dict get {m2contact metal1 m3contact metal2 via3 metal3 via4 metal4} $contact]
     set above [dict get {m2contact metal2 m3contact metal3 via3 metal4 via4 metal5} $contact]
-    set grow [dict get {m2contact 0 m3contact 0 via3 0.03 via4 0.12} $contact]
+    set grow [dict get {m2contact 0.03 m3contact 0.03 via3 0.03 via4 0.12} $contact]
     rect $below [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     rect $above [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     rect $contact $x1 $y1 $x2 $y2
 }
 
-proc vline {layer x y1 y2 {half 0.07}} {rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
-proc hline {layer y x1 x2 {half 0.07}} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+proc vline {layer x y1 y2 {half 0.07}} {
+    set x [on_grid $x]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+proc hline {layer y x1 x2 {half 0.07}} {
+    set y [on_grid $y]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
 
 # DEVICE CELLS
 # One cell for each set of parameters, drawn by the kit's generator around the origin.
@@ -161,14 +170,18 @@ set sub_ends {
 set width 7.165
 set pitch 7.7        ;# strip columns
 set row 25.0         ;# sub-rows
-set band 93.0        ;# half height of the centre band
 set piece_pitch 14.5
-set piece_row 6.1
+set piece_row 6.4
 set per_row 9
 set block_gap 8.0
 set block_rows 8
 set block_x [expr {$block_gap / 2.0 + $per_row * $piece_pitch / 2.0}]
 set block_top [expr {1.0 + $block_rows * $piece_row}]
+set rail_y [expr {$block_top + 1.8}]
+set switch_y [expr {$rail_y + 4.6}]
+set track_y0 [expr {$switch_y + 4.4}]
+set qdac_y [expr {$track_y0 + 26.2}]
+set band [expr {$qdac_y + 6.3}]   ;# half height of the centre band
 set edge [expr {16.5 * $pitch + 3.6}]   ;# outer edge of the dummy columns
 set vss_x [expr {$edge + 1.3}]
 set exit_x [expr {$block_x + $per_row * $piece_pitch / 2.0 + 1.5}]
@@ -340,7 +353,7 @@ proc cut_switch {gen w nf x y drain_bar direct gate_net side} {
     place $cell $x $y
     set pmos [string match *pfet* $gen]
     set gy [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}]
-    set spacing [expr {$pmos ? 0.48 : 0.44}]
+    set spacing 0.48
     set left [expr {$x - $nf * $spacing / 2.0}]
     set right [expr {$x + $nf * $spacing / 2.0}]
     set toward [expr {$drain_bar > $x ? 1 : -1}]
@@ -387,10 +400,6 @@ set band_nets(1) {trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 tr
     pd_b common sel0 sel1 sel2 sel3 sel4 dac_p dac_n vmid}
 set band_nets(-1) {trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b trim6_b trim7_b trim8_b trim9_b trim10_b
     trim11_b trim12_b trim13_b trim14_b trim15_b pd common sel0_b sel1_b sel2_b sel3_b sel4_b dac_p dac_n vmid vdd}
-set rail_y 52.0
-set switch_y 56.6
-set track_y0 61.0
-set qdac_y 87.2
 foreach side {1 -1} {
     set i 0
     foreach net $band_nets($side) {
@@ -559,7 +568,7 @@ foreach {sub signs} $blocks {
         if {abs($u - $high_u) < 1.5 + 2.5 * ($fingers - 1)} {set u [expr {$high_u + 1.5}]}
         if {$u > $hi} {error "no room for the switch of ${sub}_k$code"}
         set last $u
-        set x [expr {$sx * $u}]
+        set x [on_grid [expr {$sx * $u}]]
         set ys [expr {$sy * $switch_y}]
         set join [expr {$ys - $sy * ($w / 2.0 + 0.9)}]
         vline metal2 $x $link_y $join
@@ -570,7 +579,7 @@ foreach {sub signs} $blocks {
             switch_finger $gen $w $l $fx $ys $sy "" $sub $gate $sy
             vline metal2 [expr {$fx - 0.75}] $join $ys
         }
-        hline metal2 $join $x [expr {$x + 2.5 * ($fingers - 1)}]
+        hline metal2 $join [expr {$x - 0.07}] [expr {$x + 2.5 * ($fingers - 1) + 0.07}]
     }
 }
 
@@ -579,7 +588,12 @@ rail [expr {-$exit_x + 1.0}] [expr {$rail_y - 0.25}] [expr {$exit_x - 1.0}] [exp
 tag vss metal1 -4 [expr {$rail_y - 0.16}] 4 [expr {$rail_y + 0.16}]
 rail [expr {-$exit_x + 1.0}] [expr {-$rail_y - 0.25}] [expr {$exit_x - 1.0}] [expr {-$rail_y + 0.25}] nsubstratendiff nsubstratencontact
 rect nwell [expr {-$exit_x + 0.4}] [expr {-$switch_y - 7.4}] [expr {$exit_x - 0.4}] [expr {-$rail_y + 1.0}]
-rect nwell -26.0 [expr {-$qdac_y - 6.0}] 26.0 [expr {-$switch_y - 7.0}]
+
+# taps beside the level-select rows, which are too far from the rails for latch-up
+rail -23.0 [expr {$qdac_y + 5.15}] 23.0 [expr {$qdac_y + 5.65}] psubstratepdiff psubstratepcontact
+rail -23.0 [expr {-$qdac_y - 5.65}] 23.0 [expr {-$qdac_y - 5.15}] nsubstratendiff nsubstratencontact
+rect nwell -26.0 [expr {-$qdac_y - 6.4}] 26.0 [expr {-$switch_y - 7.0}]
+
 set x [expr {$exit_x - 2.5}]
 via1 $x -$rail_y
 vline metal2 $x -$rail_y $track(-1,vdd)
