@@ -65,4 +65,4 @@ PYTHON_EXE ?= python3
 plots: logic layout
 	python3 doc/plots/make.py
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
-	$(PYTHON_EXE) layout/plot.py build/gds/string_dac.gds doc/string_dac_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/string_dac.gds doc/string_dac_layout.png 1000

@@ -1,7 +1,7 @@
 """Writes a picture of a GDS cell with the kit's KLayout layer colours.
 
 Run with the Python that carries the klayout module:
-    $PYTHON_EXE layout/plot.py build/gds/ota.gds doc/ota_layout.png
+    $PYTHON_EXE layout/plot.py build/gds/ota.gds doc/ota_layout.png [WIDTH]
 """
 
 import os
@@ -27,6 +27,6 @@ def plot(gds, png, width=1600):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot.py CELL.gds OUT.png")
-    plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot.py CELL.gds OUT.png [WIDTH]")
+    plot(sys.argv[1], sys.argv[2], *[int(width) for width in sys.argv[3:]])
