@@ -446,7 +446,7 @@ foreach {net y} {refn 20.0 refp -20.0} {
 # SUB-STRINGS
 # Pieces side by side in rows of nine, serpentine by rows, tn and hn in the upper half and hp and
 # tp point-symmetric to them in the lower half. Every chain climbs in y from its low end, which
-# cancels most of the pull of the blocks' own offset from the centre on the taps.
+# offsets much of what a gradient in y does to the taps through the blocks' distance from the centre.
 set blocks {tn {1 1} hn {-1 1} hp {1 -1} tp {-1 -1}}
 proc piece_xy {sx sy i} {
     global block_x piece_pitch piece_row per_row block_top
@@ -583,7 +583,7 @@ foreach {sub signs} $blocks {
     }
 }
 
-# substrate rail under the NMOS switches, well rail and well under the PMOS switches
+# substrate rail beside the NMOS switches, well rail and well for the PMOS switches
 rail [expr {-$exit_x + 1.0}] [expr {$rail_y - 0.25}] [expr {$exit_x - 1.0}] [expr {$rail_y + 0.25}] psubstratepdiff psubstratepcontact
 tag vss metal1 -4 [expr {$rail_y - 0.16}] 4 [expr {$rail_y + 0.16}]
 rail [expr {-$exit_x + 1.0}] [expr {-$rail_y - 0.25}] [expr {$exit_x - 1.0}] [expr {-$rail_y + 0.25}] nsubstratendiff nsubstratencontact
@@ -626,7 +626,7 @@ foreach {side list} $level_switches {
     }
 }
 
-# legs: name, x, the port or track at the inner head
+# legs: name, x, half, the port or track at the inner head
 set legs {
     xlth1 40 1 th1   xlth0 -40 1 th0
     xlvmid -40 -1 vmid   xlvcmi 40 -1 vcmi   xlth3 -60 -1 th3   xlth2 60 -1 th2
