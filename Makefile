@@ -43,7 +43,7 @@ $(LOGIC)/ctrl_gates.spice: rtl/ctrl.sv logic/synth.ys logic/cell_netlist.py top/
 # OTA core, comparator and reference string drawn from the kit's device generators
 .PHONY: layout
 
-layout: build/gds/ota.gds build/gds/comparator.gds build/gds/string_dac.gds
+layout: build/gds/ota.gds build/gds/comparator.gds build/gds/string_dac.gds build/own/string_dac.spice
 
 build/gds/ota.gds: layout/ota.tcl
 	mkdir -p build/gds
@@ -61,6 +61,13 @@ build/gds/string_dac.gds: layout/string_dac.tcl cells/string_dac.spice
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/string_dac.tcl > build/gds/string_dac.log 2>&1 || (tail -20 build/gds/string_dac.log; exit 1)
 	test -s $@
+
+# The macro simulates the string from signoff's extraction with its couplings under 1 fF grounded,
+# because the full set made the string's matrix dense (Design notes, N37).
+build/own/string_dac.spice: build/gds/string_dac.gds layout/own_netlist.py cells/string_dac.spice
+	mkdir -p build/own
+	signoff extract --out build/own/logs --to build/own/raw signoff/string_dac.toml string_dac
+	python3 layout/own_netlist.py build/own/raw/string_dac.spice cells/string_dac.spice $@
 
 # datasheet plots from typical-corner runs and from CI's values, so after make test
 .PHONY: plots

@@ -290,10 +290,10 @@ if mismatch = 0
   set tap_tau = 0
   foreach target 0 1 3 4
     alter @vsel[pwl] = [ 0 2 20n 2 20.01n $target ]
-    tran 0.05n 300n
+    tran 0.2n 160n
     foreach out dac_p dac_n
       meas tran start find v($out) at=19n
-      meas tran settled find v($out) at=290n
+      meas tran settled find v($out) at=155n
       let first = start + 0.6321 * (settled - start)
       let second = start + 0.8647 * (settled - start)
       meas tran time_first when v($out)=$&first cross=1
