@@ -483,3 +483,50 @@ Every figure is on the extracted OTA unless noted.
 - String bench, schematic (`signoff sim`): level_error 0.72 ppm at tt and 16.95 ppm at slow_hot,
   half_error 0.74 and 17.87 ppm, tap tau 6.92 and 9.43 ns, cut 14.1 and 18.1 ohm, against 0.55 and
   16.97 ppm, 0.53 and 18.32 ppm, 6.92 and 9.42 ns with five strips.
+
+## N36. String placement against a sheet-resistance gradient
+- Seen: a string drawn in its own order moves its taps by the centroid of the strips below each tap.
+  With every resistor side by side in netlist order, a gradient of 1 % per 100 um moves VMID by
+  15,477 ppm of full scale along the line (layout/gradient.py, which solves the string's DC network
+  with every body scaled by its position about the centroid).
+- Fix: layout/string_dac.tcl draws four copies of the whole 64-unit string, one strip of every unit
+  in each, each folded as a U over two sub-rows of 32 columns. Copy B mirrors copy A in x, and copies
+  C and D mirror B and A about the array's centre line, so every unit has its strips at (+-u, +-v)
+  and its centroid at the centre. The copies are tied at every node by wires that carry no current
+  in normal operation. The four sub-strings sit in the centre band in blocks of nine pieces a row,
+  point-symmetric about the centre (tn and hn above, hp and tp below), next to their tap switches.
+- Placement as drawn (build/gds/string_dac.placement, tests/test_string_placement.py): the worst
+  shift of any single-ended level, threshold or trim step is +7.59 ppm (+x, level_hp_00),
+  -9.19 ppm (-x, level_tn_12), +4.86 ppm (+y, threshold_th0) and -7.31 ppm (-y, threshold_th3),
+  against 10 ppm. What is left comes from the second order of the mirrored pairs and from the
+  serpentine inside each sub-string, whose taps see their own block's gradient.
+- The first drawing, with blocks of eight pieces a row, read -10.40 ppm for -y at level_hn_10.
+
+## N37. Simulation netlist of the drawn string
+- Seen: on signoff's extraction the string bench took 10 to 18 minutes at tt against 17 s on the
+  schematic. The long node ties cross every net of the array, so 12,157 capacitors couple about
+  230 nets and the matrix is nearly dense, which every time step pays for. Whole-macro runs would
+  have paid the same.
+- Fix: `make layout` writes build/own/string_dac.spice from signoff's extraction with
+  layout/own_netlist.py, which keeps the 579 couplings of 1 fF or more (4,969 of the 6,309 fF of
+  coupling) and moves each smaller one to vss on both of its nets, so every net keeps its total.
+  signoff/houla.toml simulates that file (`extracted`), and signoff checks that it matches the
+  schematic and holds Magic's capacitance. The string's own configuration, signoff/string_dac.toml,
+  simulates signoff's full extraction, and its planted wiring fault with it.
+- The string bench's tap runs now step at most 0.2 ns over 160 ns (0.05 ns over 300 ns before). On
+  the schematic tap tau reads 6.9165 and 9.4255 ns at tt and slow_hot against 6.9176 and 9.4281 ns.
+  On the full extraction a slow_hot run takes 3.4 min.
+- The level rows read alike on both netlists, 0.727 ppm at tt and 16.94 ppm at slow_hot.
+
+## N38. Comparator delay pair under drawn wiring
+- Seen: the drawn comparator missed its decision row at slow_cold, 45.1 ns against 20 ns, while
+  tt, slow_hot and fast_hot read 2.8, 3.6 and 2.5 ns. SAMPLE rose 3.1 ns after LATCH fell,
+  against 0.74 ns in the schematic, and the held differential half a nanosecond before LATCH was
+  -0.76 mV for a +1 mV input just after a -50 mV step.
+- Cause: the delay pair xlate1 was 0.42/1 um, and about 5 fF of wiring on latch_late_b tripled its
+  delay. Each held node also carries 10 to 12 fF of wiring, which slows its tracking.
+- Fix: xlate1 is 0.45 um long. Extracted (`signoff run signoff/comparator.toml`) the decision reads
+  2.73 ns at tt, 7.68 ns at slow_cold, 3.57 ns at slow_hot and 2.43 ns at fast_hot, and kickback
+  2.54, 2.86, 2.60 and 3.57 mV. On the schematic the decision is unchanged (0.93 and 1.54 ns at tt
+  and slow_cold) and kickback reads 1.47 mV at tt against 1.18 mV. The offset sigmas at tt (20
+  samples, schematic) read 6.04, 5.99, 5.92 and 7.27 mV against 6.05, 5.99, 5.95 and 7.26 mV.
