@@ -504,14 +504,14 @@ Every figure is on the extracted OTA unless noted.
 
 ## N37. Simulation netlist of the drawn string
 - Seen: on signoff's extraction the string bench took 10 to 18 minutes at tt against 17 s on the
-  schematic. The long node ties cross every net of the array, so 12,157 capacitors couple about
-  230 nets and the matrix is nearly dense, which every time step pays for. Whole-macro runs would
+  schematic. The long node ties cross every net of the array, so 11,625 of its 12,157 capacitors couple
+  its 389 nets to each other and the matrix is nearly dense, which every time step pays for. Whole-macro runs would
   have paid the same.
 - Fix: `make layout` writes build/own/string_dac.spice from signoff's extraction with
-  layout/own_netlist.py, which keeps the 579 couplings of 1 fF or more (4,969 of the 6,309 fF of
+  layout/own_netlist.py, which keeps the 579 couplings of 1 fF or more (4,969 of the 6,311 fF of
   coupling) and moves each smaller one to vss on both of its nets, so every net keeps its total.
   signoff/houla.toml simulates that file (`extracted`), and signoff checks that it matches the
-  schematic and holds Magic's capacitance. The string's own configuration, signoff/string_dac.toml,
+  schematic and holds at least half of Magic's capacitance. The string's own configuration, signoff/string_dac.toml,
   simulates signoff's full extraction, and its planted wiring fault with it.
 - The string bench's tap runs now step at most 0.2 ns over 160 ns (0.05 ns over 300 ns before). On
   the schematic tap tau reads 6.9165 and 9.4255 ns at tt and slow_hot against 6.9176 and 9.4281 ns.
