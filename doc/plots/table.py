@@ -33,19 +33,28 @@ def rows():
 
 def source(row):
     bench = row["figure"].split(".")[0]
+    drawn = "OTA, comparators and string extracted"
     if bench == "model":
-        return "model, block figures from transistors (OTA extracted)"
+        return f"model, block figures from transistors ({drawn})"
     if bench == "agree":
         if row["figure"] == "agree.model_error_fsr_pct":
-            return "model against transistors (OTA extracted)"
-        return "transistors, OTA extracted"
+            return f"model against transistors ({drawn})"
+        return f"transistors, {drawn}"
     if bench == "logic":
         return "RTL (Icarus)"
     if bench == "flow":
         return "routed netlist (OpenROAD)"
-    if bench in ("string", "offset", "caps", "comparator"):
+    if bench == "caps":
         return "schematic"
-    return "transistors, OTA extracted"
+    if bench == "string":
+        return "string extracted"
+    if bench in ("offset", "comparator"):
+        return "comparator extracted"
+    if bench == "stability":
+        return "transistors, OTA and comparators extracted"
+    if bench in ("settle", "release", "ota_match", "ota_ac"):
+        return "transistors, OTA extracted"
+    return f"transistors, {drawn}"
 
 
 def limit(row):
