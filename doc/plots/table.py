@@ -52,8 +52,6 @@ def source(row):
         return "comparator extracted"
     if bench == "stability":
         return "transistors, OTA and comparators extracted"
-    if bench in ("settle", "release", "ota_match", "ota_ac"):
-        return "transistors, OTA extracted"
     return f"transistors, {drawn}"
 
 
