@@ -8,17 +8,18 @@ comparator thresholds and the gain-trim taps. The conversion control is SystemVe
 
 ```
 make convert      # typical burst conversion at +-80 % of full scale, prints the mean codes
-make test         # pytest, then signoff run on signoff/houla.toml and signoff/ota.toml
+make test         # pytest, then signoff run on the houla, ota, comparator and string_dac configurations
 ```
 
-`make layout` draws the OTA core into build/gds/ota.gds (Magic, headless), `make crossings` runs
-the block benches at the crossings of the specification's ranges (signoff/crossings.toml, outside
-CI, results in doc/crossings.md), and `make plots` redraws the datasheet's plots after `make test`.
+`make layout` draws the OTA core, the comparator and the string DAC into build/gds (Magic,
+headless) and writes the string's simulation netlist into build/own, `make crossings` runs the
+block benches at the crossings of the specification's ranges (signoff/crossings.toml, outside CI,
+results in doc/crossings.md), and `make plots` redraws the datasheet's plots after `make test`.
 
 `signoff` is a tool this project needs: it is installed on the build machine and judges every row.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the
 pending list (`signoff/pending`), which CI prints. Both commands first build the control's Icarus
-image and its netlist on kit cells (`make logic`) and the OTA's GDS (`make layout`), and need
+image and its netlist on kit cells (`make logic`) and the GDS of the drawn blocks (`make layout`), and need
 ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and OpenROAD with the kit's stock flow
 (ORFS in $FLOW_HOME). The model's tests compare against pydsm, the Python port of the Delta-Sigma
 Toolbox, which builds against OpenBLAS (apt package libopenblas-dev); `.ci/run` installs both.
@@ -171,7 +172,25 @@ also times the ss_n40C_1v60 Liberty corner, the cold end of the range (0.293 ns,
 CI had passed. Both gave SIGNOFF PASS with the release bars on (report.json, release true): houla in
 60.8 min wall and 441 min of CPU, with 119 of 119 rows and 3 of 3 faults, and ota in 9 s. It was not run on this revision.
 
-## OTA layout
+## Layout
+
+The OTA, the comparator and the string are drawn by Magic Tcl scripts from the kit's device
+generators, and every bench that holds one of them simulates its extracted netlist (capacitance
+only). The integrator network and the bias mirror are still simulated as schematics, with the
+network's estimated wire loads.
+
+| Block | Script | Area | Extracted wiring | Own sign-off |
+|---|---|---|---|---|
+| OTA core with SC CMFB and sharing switches | layout/ota.tcl | 18,115 um2 | 1,817 fF | signoff/ota.toml: DC gain |
+| Comparator, one cell used four times | layout/comparator.tcl | 2,517 um2 | 246 fF | signoff/comparator.toml: decision time |
+| String DAC with trim sub-strings, switches and cut | layout/string_dac.tcl | 166,590 um2 (339.6 x 490.2 um) | WIRING_STRING | signoff/string_dac.toml: worst level |
+
+Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of each block's own sign-off
+(`signoff run`, this revision). Each passes DRC in the kit's KLayout deck and in Magic's full rules,
+and LVS.
+
+### OTA
+
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -186,6 +205,41 @@ figure ota.area_um2), with 1,817 fF of extracted wiring capacitance (Design note
 OTA's own row, a DC gain of at least 64.7 dB (slow_hot) against 60 dB, and LVS catches the planted
 missing contact. The rows with cell = "ota" (settling, pm_int1, pm_int2, pm_cmfb) and every other
 bench that holds the OTA simulate its extracted netlist (capacitance only).
+
+### Comparator
+
+![Comparator layout](doc/comparator_layout.png)
+
+The input quad stands in two rows of two between shorted dummies, xinp and xinn above and xthp and
+xthn below, so each side of the decision (inp with thn, inn with thp) holds one diagonal. The
+latch pair, its reset devices and the output inverters are mirrored about the cell's axis, and the
+hold capacitors with their sampling switches are mirrored in pairs above the PMOS row. The cell's
+own row, the decision time on its extracted netlist, reads 2.4 to 7.6 ns against 20 ns
+(`signoff run signoff/comparator.toml`, worst at slow_cold). Its delay pair was shortened to
+0.45 um after the drawn wiring had tripled its delay (Design notes, N38).
+
+### String DAC
+
+![String DAC layout](doc/string_dac_layout.png)
+
+Four copies of the 64-unit string, one strip of every unit in each, are folded as U shapes over
+eight sub-rows and mirrored so that every unit has its four strips at (+-u, +-v) about the centre.
+The copies are tied at every node. The four trim sub-strings and their tap switches fill a band
+through the centre, point-symmetric about it, with the level-select switches and the threshold and
+VMID legs beside them, and each cut switch is split between the two sides of the array. Dummy
+columns and rows surround every array edge. `tests/test_string_placement.py` solves the drawn
+placement under a linear sheet-resistance gradient of 1 % per 100 um in x and in y: the worst
+level, threshold or trim step moves by 9.19 ppm of full scale, against 10 ppm, while the same
+resistors in a plain line would move VMID by 15,477 ppm (Design notes, N36). The macro simulates
+the string from signoff's extraction with its couplings under 1 fF moved to ground on both nets,
+because the full set made every time step of a run pay for a dense matrix (N37). The string's own
+sign-off simulates the full extraction, and its planted fault, the +t/2 sub-string's low end
+drawn one unit low, takes its level row from under 17 ppm to over 4,000 ppm.
+
+The extracted string misses one project row: its tap time constant reads 11.69 ns at slow_hot and
+10.86 ns at slow_cold against 10 ns (9.43 ns on the schematic). The main-string nodes carry about
+6.3 pF of tie wiring, and after a level step they recover together with the level taps. The row is
+on the pending list (Design notes, N40).
 
 ## Mismatch
 

@@ -530,3 +530,49 @@ Every figure is on the extracted OTA unless noted.
   2.54, 2.86, 2.60 and 3.57 mV. On the schematic the decision is unchanged (0.93 and 1.54 ns at tt
   and slow_cold) and kickback reads 1.47 mV at tt against 1.18 mV. The offset sigmas at tt (20
   samples, schematic) read 6.04, 5.99, 5.92 and 7.27 mV against 6.05, 5.99, 5.95 and 7.26 mV.
+
+## N39. Rows from schematic to extracted comparator and string
+- The schematic column is the CI run at commit 8886eb3 (comparator and string as schematics, five
+  strips a unit). The extracted column is `signoff run -j 5 signoff/houla.toml` at commit 5107f42 on
+  this machine, with the comparator's and the string's extracted netlists (the string's with its
+  small couplings grounded, N37). Both are the worst over each row's corners and samples. Rows
+  that moved by under 1 % (SNDR, phase margins, wake-up, power, power-down current, settle steps
+  and states) or not at all (agreement 0.1953 % FSR, convert_tt 0.2344 % FSR, the OTA's own rows,
+  the capacitor ratios, the logic and flow rows) are left out.
+
+| Row | Schematic | Extracted | Cause |
+|---|---|---|---|
+| comparator_decide | 1.54 ns (slow_cold) | 7.68 ns (slow_cold) | held-node and clock wiring slow the tracking before LATCH, so a 1 mV decision starts from less held overdrive (N38) |
+| comparator_kickback | 1.82 mV (fast_hot) | 3.57 mV (fast_hot) | SAMPLE rises earlier with the shorter delay pair (1.47 against 1.18 mV at tt on the schematic), and the extraction couples the clock nets to the held and input wiring by 0.4 to 1.1 fF a net |
+| comparator_threshold_step | 21.8 to 23.3 mV, not met | 18.7 to 19.5 mV, met only at slow_cold | not isolated. The extraction couples each side's held signal node to the other side's held threshold node by 0.65 fF |
+| comparator_offset_1 to _4, sigma | 5.97 to 7.50 mV (slow_hot) | 5.85 to 8.46 mV (8.46 mV is comparator 3 at slow_hot) | not isolated. The cells are identical, and at 20 samples a sigma is uncertain by about 16 % |
+| string_tap_tau | 9.42 ns (slow_hot) | 11.69 ns (slow_hot), not met | wiring of the node ties between the four copies (N40) |
+| string_level sigmas | 8.3 to 29.3 ppm | 9.0 to 31.2 ppm | not separated between the four-strip units (N35) and the extraction |
+| string_half sigmas | 22.7 to 25.5 ppm | 28.1 to 32.1 ppm | as above |
+| release_mismatch_int1 and _int2 | 0.061 and 0.381 mV | 0.046 and 0.269 mV | the settle fixture holds the whole core, so the OTA drives the extracted comparators and the DAC levels come from the extracted string |
+| settle_release_int1 and _int2 | 0.00330 and 0.0307 mV | 0.00322 and 0.0316 mV | as above, on figures of a few microvolts |
+| settling | 0.02207 % | 0.02179 % | as above |
+| ota_match_step_int2 | 0.421 % | 0.412 % | as above |
+| gain_error_untrimmed | 0.3036 % | 0.3089 % | model block figures from the extracted string and comparators |
+| gain_error_trimmed | 0.0974 % | 0.1236 % | the trimmed error is the distance to the nearest 0.2 % code, so the untrimmed move of 0.005 % shows in proportion to its own size |
+
+## N40. Tap time constant of the drawn string
+- Seen: string_tap_tau reads 8.90 ns at tt, 10.86 ns at slow_cold, 11.69 ns at slow_hot and 7.24 ns
+  at fast_hot on the extracted string, against 10 ns (9.43 ns at slow_hot on the schematic).
+- At slow_hot the +t/2 and -t/2 paths are worst (11.69 ns on dac_p through hp, 11.65 ns on dac_n
+  through hp, 10.0 ns through hn), and the full-level paths read 5.5 to 6.3 ns (a copy of the
+  string bench that prints every path, not committed).
+- Cause: at SEL 3 and code 7 the resistance seen from dac_p is 5.75 kOhm, of which the main string
+  gives 3.4 kOhm at m46 and m48, the sub-string 1.1 kOhm, the tap switch 0.8 kOhm and the level
+  switch 0.4 kOhm. After the step the main-string nodes dip by about 40 mV and recover with a slow
+  mode of about 14 ns (9.5 ns on the schematic), which both crossings of the figure fall in. The
+  ties that join the four copies at every node carry about 6.3 pF in all. Removing only those
+  capacitors from the netlist took the slow mode to 11.4 ns, and removing every extracted
+  capacitor gave 9.45 ns.
+- Tried on copies of the extracted netlist: tap and level switches from a quarter to four times
+  their width (11.3 to 13.5 ns, a wider level switch is slower because its gate charge and its
+  load pull the bus down), a standard-Vt level switch, wells tied to the bus, half-size dummy
+  switches (11.1 to 12.2 ns), and no bus capacitance at all (11.25 ns). About 3 pF at each end of a
+  half-level sub-string gave 8.05 ns but left more error at 60 ns, so it only moves the error later.
+- Open: the node ties must be redrawn with less capacitance, or the main string's resistance at the
+  half-level taps lowered. The row is on the pending list.
