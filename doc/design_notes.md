@@ -543,7 +543,7 @@ Every figure is on the extracted OTA unless noted.
 | Row | Schematic | Extracted | Cause |
 |---|---|---|---|
 | comparator_decide | 1.54 ns (slow_cold) | 7.68 ns (slow_cold) | held-node and clock wiring slow the tracking before LATCH, so a 1 mV decision starts from less held overdrive (N38) |
-| comparator_kickback | 1.82 mV (fast_hot) | 3.57 mV (fast_hot) | SAMPLE rises earlier with the shorter delay pair (1.47 against 1.18 mV at tt on the schematic), and the extraction couples the clock nets to the held and input wiring by 0.4 to 1.1 fF a net |
+| comparator_kickback | 1.82 mV (fast_hot) | 3.57 mV (fast_hot) | SAMPLE rises earlier with the shorter delay pair (1.47 against 1.18 mV at tt on the schematic), and the extraction couples each held node to SAMPLE, SAMPLE_B and LATCH by 0.4 to 0.8 fF |
 | comparator_threshold_step | 21.8 to 23.3 mV, not met | 18.7 to 19.5 mV, met only at slow_cold | not isolated. The extraction couples each side's held signal node to the other side's held threshold node by 0.65 fF |
 | comparator_offset_1 to _4, sigma | 5.97 to 7.50 mV (slow_hot) | 5.85 to 8.46 mV (8.46 mV is comparator 3 at slow_hot) | not isolated. The cells are identical, and at 20 samples a sigma is uncertain by about 16 % |
 | string_tap_tau | 9.42 ns (slow_hot) | 11.69 ns (slow_hot), not met | wiring of the node ties between the four copies (N40) |
