@@ -307,3 +307,37 @@ the row stands in ``signoff/pending`` and the table says so.
      - Routed figures from the finish report, the Liberty corner named for every slack figure, the
        cold corner timed, PD at power-up in the datasheet's pin table, PyYAML installed.
      - Project row ``flow_slack_cold`` and ``tests/test_flow.py`` (cold report, finish figures).
+   * - D1
+     - Drawn comparator at slow_cold: about 5 fF of wiring on the delay pair's node tripled SAMPLE's
+       delay, and the held nodes tracked a +1 mV input after a -50 mV step to -0.76 mV, so the
+       decision took 45.1 ns against 20 ns.
+     - serious
+     - Delay pair xlate1 shortened from 1 um to 0.45 um (Design notes, N38).
+     - ``signoff/comparator.toml`` row comparator_decide on the extracted cell (7.6 ns at
+       slow_cold), and the houla rows comparator_decide and comparator_kickback.
+   * - D2
+     - A linear sheet-resistance gradient moves the taps of a string drawn in its own order by
+       thousands of ppm of full scale (15,477 ppm at VMID for 1 % per 100 um).
+     - serious
+     - Four units' strips mirrored about the array's centre in four folded copies, sub-strings
+       point-symmetric in the centre band, four strips a unit instead of five (N35, N36).
+     - ``tests/test_string_placement.py`` on the placement that layout/string_dac.tcl writes: at
+       most 10 ppm for every level, threshold and trim step in x and y, and the in-line order
+       worse.
+   * - D3
+     - The string's extraction couples its 389 nets nearly all to each other, so a string bench took
+       10 to 18 min and every whole-macro run would have paid the dense matrix too.
+     - serious
+     - The macro simulates the extraction with couplings under 1 fF moved to ground on both nets
+       (layout/own_netlist.py), and the tap runs step at most 0.2 ns (N37).
+     - ``tests/test_own_netlist.py``. signoff checks that the file matches the schematic and holds
+       at least half of Magic's capacitance. The string's own sign-off simulates the full
+       extraction.
+   * - D4
+     - Extracted string at slow_hot and slow_cold: the +-t/2 levels settle with a time constant of
+       11.69 and 10.86 ns against 10 ns, because the ties between the four copies carry about 6.3 pF
+       on the main-string nodes.
+     - moderate
+     - Not fixed. Switch sizes and bus wiring were tried on the netlist and do not reach the row
+       (N40). The node ties must be redrawn.
+     - Project row string_tap_tau, on the pending list.
