@@ -65,6 +65,7 @@ build/gds/string_dac.gds: layout/string_dac.tcl cells/string_dac.spice
 # The macro simulates the string from signoff's extraction with its couplings under 1 fF grounded,
 # because the full set made the string's matrix dense (Design notes, N37).
 build/own/string_dac.spice: build/gds/string_dac.gds layout/own_netlist.py cells/string_dac.spice
+	rm -rf build/own
 	mkdir -p build/own
 	signoff extract --out build/own/logs --to build/own/raw signoff/string_dac.toml string_dac
 	python3 layout/own_netlist.py build/own/raw/string_dac.spice cells/string_dac.spice $@

@@ -115,26 +115,22 @@ met).
 
 ## Changes in this revision
 
-- Reset release: RST used to open Cf2's output plates on the edge where P2 fell, with the OTA still on
-  them. P2 now falls with P2E in every reset sample, a slot before RST opens (Design notes, N24).
-  Integrator 2's reset switches are 4 um, so that Cf2 empties within that slot under mismatch too
-  (N30).
-- Settling: the settle bench holds each of its three phases 1 us longer and compares x at 250 ns with
-  the line through the last 400 ns of the held phase, read back at 250 ns, so a slow tail counts and
-  steady switch leakage does not (N25).
-- OTA: each differential pair of nets is routed symmetrically (N16). The first-stage loads now
-  balance with the CMFB device at its reference, so the output common mode averaged over a
-  conversion lies from 12 mV under VMID (fast_hot) to 15 mV over it (slow_hot), against 70 mV under
-  it at fast_hot before (N32, N33).
-- Comparators: the offset bench drives the signal inputs 15 mV under VMID, the low end of that
-  range. There the threshold pair still outweighs the signal pair, so the 20 mV threshold step reads
-  21.8 to 23.3 mV. That row is pending, with three recorded attempts at the cell (N27, N28, N33).
-  The latch pair is four times larger, because its mismatch set most of the offset, and the offset
-  sigmas fell from up to 10.1 mV to at most 7.5 mV (N31, N34).
-- The model bench takes every OTA figure of a seed from one OTA instance on one fixture. Before the
-  OTA's load change its slew read 4.24e7 V/s at tt against 3.76e7 V/s from the whole core, a
-  difference not yet explained and not rerun since.
-- Cost: see Run time below.
+- The comparator and the string DAC are drawn (layout/comparator.tcl, layout/string_dac.tcl), each
+  signed off on its own (signoff/comparator.toml, signoff/string_dac.toml), and every bench that
+  holds them simulates their extracted netlists. See Layout below.
+- The string's units are four strips of 7.165 um instead of five of 5.73 um, the same width in all,
+  so that every unit can be mirrored about the array's centre. Every width and length is on the
+  drawing grid (Design notes, N35).
+- The comparator's delay pair is 0.45 um long instead of 1 um, because the drawn wiring had tripled
+  its delay at slow_cold (N38).
+- The loop fixture of the stability bench carries the four comparators in reset instead of an
+  estimated 180 fF on each OTA output.
+- The string bench's tap runs step at most 0.2 ns over 160 ns instead of 0.05 ns over 300 ns, with
+  the same figures to 0.03 % on the schematic (N37).
+- Two rows are unmet on the extracted blocks and stand on the pending list: the string's tap time
+  constant (11.69 ns at slow_hot against 10 ns, N40) and the comparator threshold step, which now
+  reads 18.7 to 19.5 mV against 20 +-0.5 mV instead of 21.8 to 23.3 mV (N39).
+- The schematic and extracted figures of every row that moved are compared in Design notes, N39.
 
 ## Model and trim
 
