@@ -179,7 +179,7 @@ network's estimated wire loads.
 |---|---|---|---|---|
 | OTA core with SC CMFB and sharing switches | layout/ota.tcl | 18,115 um2 | 1,817 fF | signoff/ota.toml: DC gain |
 | Comparator, one cell used four times | layout/comparator.tcl | 2,517 um2 | 246 fF | signoff/comparator.toml: decision time |
-| String DAC with trim sub-strings, switches and cut | layout/string_dac.tcl | 166,590 um2 (339.6 x 490.2 um) | WIRING_STRING | signoff/string_dac.toml: worst level |
+| String DAC with trim sub-strings, switches and cut | layout/string_dac.tcl | 166,590 um2 (339.6 x 490.2 um) | 10,057 fF | signoff/string_dac.toml: worst level |
 
 Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of each block's own sign-off
 (`signoff run`, this revision). Each passes DRC in the kit's KLayout deck and in Magic's full rules,

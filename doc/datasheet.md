@@ -60,6 +60,23 @@ procedure (see Gain trim procedure) checks the trim pins by the 3.0 % span betwe
 codes 0 and 15, estimates the gain at code 8 from 1024-code means at +-80 % of full scale after 64
 settling samples, picks the nearest code, and rejects a part whose remeasured error exceeds 0.25 %.
 
+## Layout
+
+The OTA core, the comparator and the reference string are drawn, and every row that holds one of
+them simulates its extracted netlist with wiring capacitance (no wiring resistance). The macro
+simulates the string from its extraction with couplings under 1 fF moved to ground on both nets.
+The integrator network and the bias mirror are simulated as schematics. The blocks are not yet
+assembled into one macro layout.
+
+| Block | Area | Extracted wiring |
+|---|---|---|
+| OTA core with SC CMFB and sharing switches | 18,115 um2 | 1,817 fF |
+| Comparator (four instances) | 2,517 um2 each | 246 fF each |
+| String DAC with trim sub-strings, switches and power-down cut | 166,590 um2 | 10,057 fF |
+
+Areas and wiring are the figures of each block's own `signoff run` (signoff/ota.toml,
+signoff/comparator.toml, signoff/string_dac.toml) at this revision.
+
 ## Performance
 
 The table below is written by doc/plots/table.py from the values of the sign-off run that it names.
