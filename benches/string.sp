@@ -199,6 +199,8 @@ cvcmi vcmi 0 200f $ estimated wire
 
 .csparam vref = {vrefp - vrefn}
 .csparam mismatch = {MC_MM_SWITCH}
+.param tap_runs = 1
+.csparam taps = {tap_runs}
 
 .control
 set noaskquit
@@ -284,8 +286,10 @@ end
 * TAP SETTLING
 * Each run steps from code 2 at 20 ns with the trim at code 7, where the sub-string taps
 * sit near their middle. Tau is the time from 63.2% to 86.5% of the step.
-* No row reads the time constant under mismatch, so the mismatch samples skip these runs.
-if mismatch = 0
+* No row reads the time constant under mismatch, so the mismatch samples skip these runs, and so
+* does a configuration whose corners set tap_runs to 0.
+let tap_runs_here = mismatch = 0 and taps = 1
+if tap_runs_here
   alter vcode dc = 7
   set tap_tau = 0
   foreach target 0 1 3 4

@@ -512,10 +512,12 @@ Every figure is on the extracted OTA unless noted.
   coupling) and moves each smaller one to vss on both of its nets, so every net keeps its total.
   signoff/houla.toml simulates that file (`extracted`), and signoff checks that it matches the
   schematic and holds at least half of Magic's capacitance. The string's own configuration, signoff/string_dac.toml,
-  simulates signoff's full extraction, and its planted wiring fault with it.
+  simulates signoff's full extraction, and its planted wiring fault with it. Its corners set
+  tap_runs to 0, so the bench runs only its DC sweep there (55 s at tt), since its one row is the
+  worst level.
 - The string bench's tap runs now step at most 0.2 ns over 160 ns (0.05 ns over 300 ns before). On
   the schematic tap tau reads 6.9165 and 9.4255 ns at tt and slow_hot against 6.9176 and 9.4281 ns.
-  On the full extraction a slow_hot run takes 3.4 min.
+  On the full extraction a slow_hot run with its tap runs takes 3.4 min.
 - The level rows read alike on both netlists, 0.727 ppm at tt and 16.94 ppm at slow_hot.
 
 ## N38. Comparator delay pair under drawn wiring
