@@ -136,14 +136,16 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | Worst setup or hold slack of the routed control logic, slow corner at -40 C (ss_n40C_1v60), 5% derate | at least 0 ns | 0.2925 | ss_n40C_1v60 Liberty | routed netlist (OpenROAD) |
 <!-- END TABLE -->
 
-One row is not met and stands in the pending list. The 20 mV threshold step reads 21.8 to 23.3 mV,
-because with the signal inputs 15 mV under VMID the comparator's threshold pair carries more current
-than its signal pair. The design notes give the cause and the attempts (N27, N28, N33).
+Two rows are not met and stand in the pending list. The 20 mV threshold step reads 18.7 to
+19.5 mV on the extracted comparator (21.8 to 23.3 mV on its schematic), met only at slow_cold
+(design notes N27, N28, N33, N39). The string's tap time constant reads 11.69 ns at slow_hot and
+10.86 ns at slow_cold on the extracted string against 10 ns, because the ties between its four
+mirrored copies load the main-string nodes (N40).
 
 ## Plots
 
 The plots are drawn by doc/plots/make.py (`make plots`) from typical-corner runs of the benches with
-nominal devices, and from the values of the CI run above. The OTA layout is drawn by layout/plot.py.
+nominal devices, and from the values of the CI run above. The layouts are drawn by layout/plot.py.
 
 ![Model spectrum](model_spectrum.png)
 
@@ -171,5 +173,15 @@ rows (CI run above).
 
 ![OTA layout](ota_layout.png)
 
-The OTA core with its SC CMFB and sharing switches, 15,561 um2 (Magic, from the kit's device
+The OTA core with its SC CMFB and sharing switches, 18,115 um2 (Magic, from the kit's device
 generators).
+
+![Comparator layout](comparator_layout.png)
+
+One comparator, 2,517 um2. The input quad is common-centroid between dummies, and the latch, its
+reset devices, the hold capacitors and the sampling switches are mirrored side for side.
+
+![String DAC layout](string_dac_layout.png)
+
+The string DAC, 339.6 by 490.2 um. Four folded copies of the 64-unit string are mirrored about the
+centre, where the trim sub-strings and the switches lie.
