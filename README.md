@@ -55,10 +55,11 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 ## Results
 
 Every figure is the worst over every corner and mismatch sample that its row names, with that
-corner, from the CI run of `.ci/run` on a clean clone at commit 7bb52aa on an 8-core machine
-(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 126 of 127 rows met,
-the unmet row on the pending list, and 3 of 3 planted faults caught). The OTA is simulated as
-its extracted layout (capacitance only) wherever it appears, and every other block as its schematic.
+corner, from the CI run of `.ci/run` on a clean clone at commit CI_COMMIT on an 8-core machine
+(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 125 of 127 rows met,
+the two unmet rows on the pending list, and 3 of 3 planted faults caught). The OTA, the comparators
+and the string are simulated as their extracted layouts (capacitance only) wherever they appear, and
+the integrator network and the bias mirror as schematics.
 The model rows run the behavioural model on block figures that the model bench simulates at the same
 corner and mismatch seed. The other rows are nominal devices. The datasheet lists every row, the
 mismatch rows among them.
@@ -259,61 +260,48 @@ a sigma estimate is uncertain by about 16 %.
 
 ## Run time
 
-A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus through d_cosim, the OTA
-extracted and the other blocks on transistors. The sign-off makes 14 of them (the agree bench's
-three inputs at four corners and the convert bench's two), so they set the cost of CI.
+A whole-macro run is 107.5 us of the macro with the control's RTL in Icarus through d_cosim, the OTA,
+the comparators and the string extracted and the other blocks on transistors. The sign-off makes
+14 of them (the agree bench's three inputs at four corners and the convert bench's two), so they
+set the cost of CI.
 
-Side by side on this 8-core machine, one thread each, with two or three other simulations running
-beside them, the convert bench at tt and +0.8 of full scale (`signoff sim`, GNU time around each):
+The whole of `.ci/run` on a clean clone took, on this 8-core machine:
 
-| Deck | Time points | CPU | Mean of 128 codes |
+| Commit | make test | CPU | Verdicts |
 |---|---|---|---|
-| before the review's repairs (commit 60b21b9): pulse clock, trtol cut to 1 by the code model | 74,595 | 885 s | 3.6094 |
-| this revision's deck (commit b1abca4): sine clock with one breakpoint an edge, bypass, xtrtol 7 | 30,290 | 247 s | 3.6094 |
+| 50b377b | 2,274 s wall, 12,215 s user, 147 s system | 206.0 min | comparator PASS, houla OPEN (125 of 127 rows, 3 of 3 faults), ota PASS, string_dac PASS |
+| CI_COMMIT | CI_WALL | CI_CPU | CI_VERDICTS |
 
-The ratio is 0.28 and the means are equal. Three levers were tried and recorded, and all three are
-kept:
+At commit 50b377b CI went over the aim of 200 min of CPU, and about 20 min of it was the planted
+string tap fault, which reran the model bench's 20 runs for the SNDR row. That fault now checks the
+string's level row (4 runs of the string bench). On 2 cores the same CPU would take about
+CI_TWO min of wall time, and the longest chain, one corner's agree bench, about 22 min.
 
-1. The sine clock with a breakpoint after each crossing, and bypass of idle devices (Design notes,
-   N26): 0.46 of the older deck's CPU in the side-by-side run of the previous revision.
-2. The default truncation-error tolerance for the analog part, which the RTL's code model had cut
-   from 7 to 1 (N29): 434 s against 607 s of analysis time on the same agree deck, 0.72, with the
-   means one code apart.
-3. Bench-level cuts: the offset and comparator searches stop 10 ns after LATCH (an offset run from
-   22 s to 11 s, identical figures over 20 samples), the string bench's mismatch samples skip the
-   tap time-constant runs, which no sampled row reads (from about 18 s to about 1 s a sample), and
-   the power bench bypasses idle devices (528 s against 574 s, the same power to six digits).
+The time that each bench's runs took in the CI run at commit 50b377b (from the run folders' files,
+all eight cores busy), against the same figures at commit 7bb52aa, when only the OTA was drawn:
 
-The whole of `.ci/run` on a clean clone at commit 7bb52aa took `make test: 1080.88 s wall, 6463.03 s
-user, 107.16 s system CPU` on this 8-core machine, 18.0 min of wall time and 109.5 min of CPU, within
-the aims of 30 min and 200 min. At commit 3b1614e, the same but for the comparator's latch pair, it
-took 1,405 s wall and 142.5 min of CPU, so runs of nearly the same tree on this machine differ by
-about a quarter. The CI run on record for the previous revision (commit b47ab8e) printed 4,589 s
-wall and 28,539 s of user CPU. On this machine the sign-off of that revision alone (`signoff run
---only spec`, with other simulations running beside it) took 2,118 s wall and 11,410 s of user CPU.
+| Bench | Runs | Sum of run times | Longest run | Before (sum, longest) | Time-out |
+|---|---|---|---|---|---|
+| agree (three whole-macro runs and the block decks a corner) | 4 | 83.3 min | 1,288 s | 45.1 min, 696 s | 150 min |
+| model | 20 | 20.2 min | 67 s | 10.9 min, 39 s | 30 min |
+| convert | 2 | 13.9 min | 418 s | 15.9 min, 478 s | 60 min |
+| offset | 44 | 9.5 min | 18 s | 7.6 min, 13 s | 10 min |
+| release | 20 | 8.9 min | 36 s | 4.8 min, 18 s | 5 min |
+| settle | 4 | 8.4 min | 148 s | 6.2 min, 104 s | 15 min |
+| power | 1 | 7.0 min | 418 s | 4.4 min, 261 s | 60 min |
+| wake | 4 | 5.5 min | 92 s | 3.2 min, 53 s | 5 min |
+| ota_match | 4 | 4.4 min | 72 s | 2.5 min, 39 s | 10 min |
+| stability | 4 | 3.5 min | 59 s | | 5 min |
+| comparator | 4 | 3.0 min | 49 s | 2.1 min, 34 s | 5 min |
+| string | 44 | 2.0 min | 10 s | 1.8 min, 17 s | 5 min |
+| flow | 1 | 1.7 min | 100 s | 1.4 min, 87 s | 40 min |
+| caps, powerdown, logic | 62 | 0.9 min | 26 s | | 5 to 10 min |
 
-Every simulation of the sign-off runs on one thread. The time that each bench's runs took in the CI
-run at commit 7bb52aa (from the run folders' files, all eight cores busy):
-
-| Bench | Runs | Sum of run times | Longest run | Time-out |
-|---|---|---|---|---|
-| agree (three whole-macro runs and the block decks a corner) | 4 | 45.1 min | 696 s | 150 min |
-| convert | 2 | 15.9 min | 478 s | 60 min |
-| model | 20 | 10.9 min | 39 s | 30 min |
-| offset | 44 | 7.6 min | 13 s | 10 min |
-| settle | 4 | 6.2 min | 104 s | 15 min |
-| release | 20 | 4.8 min | 18 s | 5 min |
-| power | 1 | 4.4 min | 261 s | 60 min |
-| wake | 4 | 3.2 min | 53 s | 5 min |
-| ota_match | 4 | 2.5 min | 39 s | 10 min |
-| comparator | 4 | 2.1 min | 34 s | 5 min |
-| string | 44 | 1.8 min | 17 s | 5 min |
-| flow | 1 | 1.4 min | 87 s | 40 min |
-| stability, caps, powerdown, logic | 66 | 1.8 min | 23 s | 5 to 10 min |
-
-Every time-out is at least 1.5 times the longest run. The planted faults took 290 s of wall time
-and the OTA's own sign-off 9 s. On 2 cores the same CPU would take about 55 min of wall time, and
-the longest chain, one corner's agree bench, about 12 min.
+Every time-out is at least 1.5 times the longest run. The planted faults took 676 s of wall time,
+the string's own sign-off its DC sweep at four corners and its fault, and the comparator's and the
+OTA's own sign-offs under a minute each. The agree bench's whole-macro runs took about 1.7 times as long
+as at commit 7bb52aa, while the convert bench's did not grow, both with all cores busy. The side-by-side runs of the previous revision are in
+Design notes, N26 and N29.
 
 ## Documents
 

@@ -578,3 +578,15 @@ Every figure is on the extracted OTA unless noted.
   half-level sub-string gave 8.05 ns but left more error at 60 ns, so it only moves the error later.
 - Open: the node ties must be redrawn with less capacitance, or the main string's resistance at the
   half-level taps lowered. The row is on the pending list.
+
+## N41. Cost of CI with the drawn blocks
+- Seen: the CI run at commit 50b377b took `make test: 2274.27 s wall, 12215.12 s user, 146.86 s
+  system CPU` on this 8-core machine, 206.0 min of CPU against the aim of 200 min. The agree bench
+  went from 45.1 to 83.3 min of run time and the model bench from 10.9 to 20.2 min against the run at
+  commit 7bb52aa, and the planted faults took 676 s of wall time, of which the string tap fault
+  reran the model bench's 20 runs.
+- Fix: the string tap fault checks the string's level row, four runs of the string bench, instead
+  of the SNDR row. The fault still lands the +t/2 sub-string one unit low in the schematic and the
+  layout alike, and the string's own configuration keeps its layout-only wiring fault.
+- Not tried: a larger coupling bound for the string's simulation netlist (N37), or a reduced
+  netlist for the comparators. Either would need its own check of the rows it moves.
