@@ -145,7 +145,9 @@ mirrored copies load the main-string nodes (N40).
 ## Plots
 
 The plots are drawn by doc/plots/make.py (`make plots`) from typical-corner runs of the benches with
-nominal devices, and from the values of the CI run above. The layouts are drawn by layout/plot.py.
+nominal devices, and from the values of a CI run. The ones below were drawn for the revision at
+commit 7bb52aa, with only the OTA drawn and its CI run, and were not redrawn for the extracted
+comparators and string. The layouts are drawn by layout/plot.py from this revision's GDS.
 
 ![Model spectrum](model_spectrum.png)
 
@@ -169,7 +171,7 @@ Bias current and OTA output common mode after PD is released with RST held (wake
 ![Gain error before and after trim](gain_trim.png)
 
 Gain error at code 8 and after the production trim, for every corner and mismatch seed of the model
-rows (CI run above).
+rows (CI run at commit 7bb52aa).
 
 ![OTA layout](ota_layout.png)
 
