@@ -588,5 +588,8 @@ Every figure is on the extracted OTA unless noted.
 - Fix: the string tap fault checks the string's level row, four runs of the string bench, instead
   of the SNDR row. The fault still lands the +t/2 sub-string one unit low in the schematic and the
   layout alike, and the string's own configuration keeps its layout-only wiring fault.
+- The CI run at commit 17e8c76 then took `make test: 1789.28 s wall, 11518.64 s user, 130.08 s
+  system CPU`, 194.1 min of CPU, with the faults at 102 s of wall time. The margin to 200 min is
+  small, and repeat runs on this machine have differed by about a quarter.
 - Not tried: a larger coupling bound for the string's simulation netlist (N37), or a reduced
   netlist for the comparators. Either would need its own check of the rows it moves.
