@@ -45,18 +45,18 @@ $(LOGIC)/ctrl_gates.spice: rtl/ctrl.sv logic/synth.ys logic/cell_netlist.py top/
 
 layout: build/gds/ota.gds build/gds/comparator.gds build/gds/string_dac.gds build/own/string_dac.spice
 
-build/gds/ota.gds: layout/ota.tcl
+build/gds/ota.gds: layout/ota.tcl layout/common.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl > build/gds/ota.log 2>&1 || (tail -20 build/gds/ota.log; exit 1)
 	test -s $@
 
-build/gds/comparator.gds: layout/comparator.tcl
+build/gds/comparator.gds: layout/comparator.tcl layout/common.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl > build/gds/comparator.log 2>&1 || (tail -20 build/gds/comparator.log; exit 1)
 	test -s $@
 
 # the placement file beside it feeds tests/test_string_placement.py
-build/gds/string_dac.gds: layout/string_dac.tcl cells/string_dac.spice
+build/gds/string_dac.gds: layout/string_dac.tcl layout/common.tcl cells/string_dac.spice
 	mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/string_dac.tcl > build/gds/string_dac.log 2>&1 || (tail -20 build/gds/string_dac.log; exit 1)

@@ -1,14 +1,9 @@
 set gds_file build/gds/string_dac.gds
 set placement_file build/gds/string_dac.placement
 
-# GEOMETRY HELPERS
-proc um {x} {return [format %.3fum [expr {round($x * 200.0) / 200.0}]]}
+source layout/common.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# GEOMETRY HELPERS
 
 # centres are snapped first, so that a cut's enclosure never loses a grid step to rounding
 proc on_grid {x} {return [expr {round($x * 200.0) / 200.0}]}
@@ -16,26 +11,6 @@ proc pad {layer x y hx hy} {
     set x [on_grid $x]
     set y [on_grid $y]
     rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
-# via1 on a vertical stripe (enclosed above and below) or on a horizontal pad
-proc via1 {x y {across 0}} {
-    if {$across} {set hx 0.2; set hy 0.13} else {set hx 0.13; set hy 0.16}
-    pad metal1 $x $y $hx $hy
-    pad metal2 $x $y $hx $hy
-    pad m2contact $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.14 0.185
-    pad metal3 $x $y 0.19 0.19
-    pad m3contact $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.19 0.19
-    pad metal4 $x $y 0.17 0.17
-    pad via3 $x $y 0.16 0.16
 }
 
 # from metal1 up to the given metal at one point
@@ -67,27 +42,6 @@ proc hline {layer y x1 x2 {half 0.07}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# DEVICE CELLS
-# One cell for each set of parameters, drawn by the kit's generator around the origin.
-# Strips wider than the 5.73 um variant take its generator with wmax raised to their width.
-proc device {gen params} {
-    global made
-    set name ${gen}_[string map {. p " " _} [join [dict values $params] _]]
-    if {[info exists made($name)]} {return $name}
-    set made($name) 1
-    set parameters [dict merge [sky130::${gen}_defaults] $params]
-    set parameters [sky130::${gen}_check $parameters]
-    cellname create $name
-    pushstack $name
-    box values 0 0 0 0
-    sky130::${gen}_draw $parameters
-    property library sky130
-    property gencell $gen
-    property parameters $parameters
-    popstack
-    return $name
-}
-
 set ports {vdd vss refp refn pd pd_b sel4 sel3 sel2 sel1 sel0 sel4_b sel3_b sel2_b sel1_b sel0_b
     trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
     trim15_b trim14_b trim13_b trim12_b trim11_b trim10_b trim9_b trim8_b trim7_b trim6_b trim5_b trim4_b
@@ -101,11 +55,8 @@ proc tag {net layer x1 y1 x2 y2} {
     if {$position >= 0} {port make [expr {$position + 1}]}
 }
 
-proc place {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-}
-
+# DEVICE CELLS
+# Strips wider than the 5.73 um variant take its generator with wmax raised to their width.
 # The generator centres the body on the origin, so a width or drawn length (l - 0.16) that is an
 # odd number of grid steps comes out one step larger. One step is trimmed off the body's right
 # side or turned into head at its top, so that the extracted w and l equal the netlist's.
