@@ -102,7 +102,7 @@ foreach line [split [read $netlist] \n] {
     set name [lindex $fields 0]
     regexp {w=([0-9.]+)} $line -> w
     regexp {l=([0-9.]+)} $line -> l
-    if {[regexp {^xu(\d+)_0$} $name -> unit]} {set unit_width($unit) $w}
+    if {[regexp {^xu(\d+)_0$} $name -> unit]} {set unit_width($unit) $w; set unit_length $l}
     if {[regexp {^xs([a-z]+)_} $name -> sub]} {lappend pieces($sub) [list $name [lindex $fields 1] $l $w]}
     if {[string match xl* $name]} {set leg($name) [list [lindex $fields 1] [lindex $fields 2] $w $l]}
 }
@@ -120,7 +120,11 @@ set sub_ends {
 # The main array is mirrored about y = 0, where the centre band holds the sub-strings and switches.
 set width 7.165
 set pitch 7.7        ;# strip columns
-set row 25.0         ;# sub-rows
+set row [expr {$unit_length + 5.0}]   ;# sub-rows
+set track_pitch 0.72  ;# node tracks
+set unit_head [head $unit_length]
+# the first sub-row's lower heads keep 3.2 um above the last node track
+set lift [expr {1.0 + 31 * $track_pitch + 3.2 + $unit_head - 1.5 * $row}]
 set piece_pitch 14.5
 set piece_row 6.4
 set per_row 9
@@ -143,9 +147,9 @@ set port_x [expr {$bar_outer + 26.0}]
 proc column_x {c} {global pitch; return [expr {($c - 15.5) * $pitch}]}
 proc boundary_x {b} {global pitch; return [expr {($b - 16) * $pitch}]}
 proc row_y {r} {
-    global band row
-    if {$r < 4} {return [expr {$band + 1.5 * $row + (3 - $r) * $row}]}
-    return [expr {-($band + 1.5 * $row + ($r - 4) * $row)}]
+    global band row lift
+    if {$r < 4} {return [expr {$band + $lift + 1.5 * $row + (3 - $r) * $row}]}
+    return [expr {-($band + $lift + 1.5 * $row + ($r - 4) * $row)}]
 }
 
 # unit in column c of sub-row r: copies A, B, C, D fold the string as a U over two sub-rows each
@@ -163,9 +167,13 @@ proc copy_of {r} {return [lindex {0 0 1 1 2 2 3 3} $r]}
 # which leaves both free ends of a sub-row on the side of its partner in the U.
 proc bar_y {r b} {
     set up [expr {($b % 2 == 1) == ($r % 2 == 0)}]
-    return [expr {[row_y $r] + ($up ? 1 : -1) * 11.0}]
+    global unit_head
+    return [expr {[row_y $r] + ($up ? 1 : -1) * $unit_head}]
 }
-proc free_y {r} {return [expr {[row_y $r] + ($r % 2 == 0 ? -11.0 : 11.0)}]}
+proc free_y {r} {
+    global unit_head
+    return [expr {[row_y $r] + ($r % 2 == 0 ? -1 : 1) * $unit_head}]
+}
 
 load string_dac
 box values 0 0 0 0
@@ -175,7 +183,7 @@ foreach r {0 1 2 3 4 5 6 7} {
     set y [row_y $r]
     for {set c 0} {$c < 32} {incr c} {
         set unit [unit_at $r $c]
-        resistor xu${unit}_[copy_of $r] $unit_width($unit) 20 [column_x $c] $y
+        resistor xu${unit}_[copy_of $r] $unit_width($unit) $unit_length [column_x $c] $y
     }
     for {set b 1} {$b < 32} {incr b} {
         rect metal1 [expr {[boundary_x $b] - 4.7}] [expr {[bar_y $r $b] - 0.9}] \
@@ -212,13 +220,13 @@ proc rail {x1 y1 x2 y2 diff contact} {
     }
 }
 
-set dummy [strip $width 20]
+set dummy [strip $width $unit_length]
 foreach side {1 -1} {
-    set inner [expr {$side * ($band + 0.5 * $row)}]
-    set outer [expr {$side * ($band + 5.5 * $row)}]
+    set inner [expr {$side * ($band + $lift + 0.5 * $row)}]
+    set outer [expr {$side * ($band + $lift + 5.5 * $row)}]
     foreach y [list $inner $outer] {
         for {set c -1} {$c <= 32} {incr c} {place $dummy [column_x $c] $y}
-        foreach h {11.0 -11.0} {rect metal1 [expr {-$vss_x}] [expr {$y + $h - 0.9}] $vss_x [expr {$y + $h + 0.9}]}
+        foreach h [list $unit_head -$unit_head] {rect metal1 [expr {-$vss_x}] [expr {$y + $h - 0.9}] $vss_x [expr {$y + $h + 0.9}]}
     }
     foreach r [expr {$side > 0 ? {0 1 2 3} : {4 5 6 7}}] {
         set y [row_y $r]
@@ -226,7 +234,7 @@ foreach side {1 -1} {
             place $dummy [column_x $c] $y
             set x [column_x $c]
             set far [expr {$c < 0 ? -$vss_x : $vss_x}]
-            foreach h {11.0 -11.0} {rect metal1 $x [expr {$y + $h - 0.9}] $far [expr {$y + $h + 0.9}]}
+            foreach h [list $unit_head -$unit_head] {rect metal1 $x [expr {$y + $h - 0.9}] $far [expr {$y + $h + 0.9}]}
         }
     }
     foreach x [list $vss_x [expr {-$vss_x}]] {
@@ -241,7 +249,6 @@ foreach side {1 -1} {
 # Node k sits at one column boundary in copies A and D and at the mirrored one in B and C. A
 # metal4 line joins each pair of appearances, and a metal3 track over the inner dummy row of
 # its half joins the two lines. No current flows in them while the four copies match.
-set track_pitch 0.72
 proc node_track {node} {
     global band track_pitch
     if {$node < 32} {return [expr {$band + 1.0 + $node * $track_pitch}]}

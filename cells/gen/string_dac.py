@@ -13,13 +13,13 @@ LENGTH_GROWTH = 0.247
 
 # MAIN STRING
 UNITS = 64
-MAIN_STRIPS = 4  # the width of five 5.73 um strips, which brought the tap time constant under 10 ns at slow_hot
+MAIN_STRIPS = 4
 MAIN_WIDTH = 7.165  # an even count lets the layout mirror every unit's strips about the array's centre
 GRID = 0.005
-STRIP_LENGTH = 20.0
+STRIP_LENGTH = 12.0  # 20 um gave a tap time constant of 11.7 ns on the drawn string at slow_hot
 
 # SUB-STRINGS
-SUB_OHM = 4000.0
+SUB_OHM = 4000.0  # taps about 60 ohm apart, so no piece is drawn shorter than about 1.2 um
 SUB_WIDTH = 14.0  # narrow to keep poly capacitance off the level taps
 SUB_STRIP_OHM = 60.0
 T0 = 15.0 / 16.0
@@ -147,8 +147,9 @@ def emit():
     add("")
 
     add(f"* MAIN STRING")
-    add(f"* Four strips of w={MAIN_WIDTH} l={STRIP_LENGTH} a unit ({unit_ohm:.1f} ohm) keep the level")
-    add("* sigma under 1e-4 with heads and the tap time constant under 10 ns. Units spanned by a")
+    add(f"* Four strips of w={MAIN_WIDTH} l={STRIP_LENGTH} a unit ({unit_ohm:.1f} ohm). The width keeps the")
+    add("* level sigma under 1e-4 with heads, and the short length keeps the string's resistance at the")
+    add("* half-level taps low enough for a tap time constant under 10 ns. Units spanned by a")
     add("* sub-string are narrowed so that the pair in parallel with its sub-string equals two plain")
     add("* units. Every strip has the same length, so head and body keep the same share and the ratios")
     add("* hold over corners and temperature.")
@@ -162,10 +163,10 @@ def emit():
     add("* TRIM SUB-STRINGS")
     add(f"* Each spans two main units with {sub_ohm:.0f} ohm. Pieces are series strips of w={SUB_WIDTH}")
     add(f"* near {SUB_STRIP_OHM:.0f} ohm, lengths set so that tap k sits exactly at t0/(1+g_k).")
-    add("* The strips are narrow because their poly-to-substrate capacitance (about 0.33 pF a")
-    add("* sub-string, against 1.3 pF at w=30) sits on the level taps and sets much of the tap time")
-    add("* constant. The heads then take about 40% of each strip, which costs some level tracking over")
-    add("* corners, because the spanned main units carry only 5% of head.")
+    add("* The strips are narrow because their poly-to-substrate capacitance (about 5 fF a strip,")
+    add("* four times that at w=30) sits on the level taps and sets much of the tap time constant.")
+    add("* The heads then take 40 to 60% of each strip, which costs some level tracking over corners,")
+    add("* because the spanned main units carry only 7% of head.")
     report = {}
     for name, (position, low) in SUB_STRINGS.items():
         pieces, order = sub_string_pieces(position, low, sub_ohm)
@@ -195,7 +196,7 @@ def emit():
     for name in SUB_STRINGS:
         half = name.startswith("h")
         pmos, nmos = (12, 6) if half else (4, 2)
-        reason = "half taps see 6 kOhm of string, low-Vt" if half else "full taps see under 1 kOhm"
+        reason = "half taps see 3 kOhm of string, low-Vt" if half else "full taps see under 1 kOhm"
         for code in range(CODES):
             tap = f"{name}_k{code}"
             if name.endswith("p"):
