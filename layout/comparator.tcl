@@ -173,7 +173,10 @@ set lower_row -5.4
 set inner [expr {$column - 0.395}]
 set outer [expr {$column + 0.395}]
 set lane_drain 0.45
-set lane_gate [expr {$outer + 0.6}]
+# The gate lanes run beside the tail's metal2 column over the whole quad, and the tail's fall at
+# LATCH pulls the held thresholds down through that coupling. Keep them as far out as the dummies'
+# vss drops allow (1.58 fF to the tail, 1.95 fF at 0.6 um, 0.60 fF on a held signal node).
+set lane_gate [expr {$outer + 1.0}]
 set quad_gate [expr {$lower_row - 2.275}]
 set quad_rail [expr {$quad_gate - 1.0}]
 
