@@ -177,6 +177,7 @@ xprobe_b_v vdd 0 xb_v.ib xb_v.xota.vbn xb_v.xota.vcmr xb_v.xota.vcp xb_v.xota.cm
 + v(xb_beta.xota.xp)={vdd-0.8} v(xb_beta.xota.xn)={vdd-0.8} v(xb_beta.xota.vcp)={vdd-0.8} v(xb_beta.xota.vbn)=0.7
 .nodeset v(aoutp_v)=0.9 v(aoutn_v)=0.9 v(aoutp_i)=0.9 v(aoutn_i)=0.9 v(boutp_v)=0.9 v(boutn_v)=0.9 v(boutp_i)=0.9 v(boutn_i)=0.9 v(acmp)=0.9 v(acmn)=0.9 v(bcmp)=0.9 v(bcmn)=0.9
 
+.options klu
 .control
 op
 

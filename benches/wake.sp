@@ -56,6 +56,7 @@ xcore vdd 0 inp inn refp refn ibias pd p1e_l p1_l p2e_l p2_l latch_l rst_l sel_o
 .save v(xcore.outp) v(xcore.outn) v(xcore.vmid) @m.xcore.xbias.xmout.msky130_fd_pr__nfet_01v8[id]
 .tran {step} {t_stop} 0 {max_step} uic
 
+.options klu
 .control
 run
 

@@ -1,4 +1,5 @@
 .include benches/common/phases.spice
+.options klu
 .include top/houla.spice
 
 * SUPPLY AND REFERENCES
