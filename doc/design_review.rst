@@ -335,9 +335,30 @@ the row stands in ``signoff/pending`` and the table says so.
        extraction.
    * - D4
      - Extracted string at slow_hot and slow_cold: the +-t/2 levels settle with a time constant of
-       11.69 and 10.86 ns against 10 ns, because the ties between the four copies carry about 6.3 pF
-       on the main-string nodes.
+       11.69 and 10.86 ns against 10 ns. The wiring adds about a quarter to the schematic's figure,
+       which was within 6 % of the row.
      - moderate
-     - Not fixed. Switch sizes and bus wiring were tried on the netlist and do not reach the row
-       (N40). The node ties must be redrawn.
-     - Project row string_tap_tau, on the pending list.
+     - Main strips 12 um long instead of 20 um, so the string's resistance at the half-level taps
+       falls by 38 %. Switch sizes and bus wiring had been tried on the netlist first (N40), and
+       removing all capacitance of the main-string nets reached only 11.16 ns (N42).
+     - Project row string_tap_tau on the extracted string at every corner (8.82 ns at slow_hot).
+   * - D5
+     - Extracted comparator: the 20 mV threshold step read 18.7 to 19.5 mV, because the held
+       threshold nodes carry 1.95 fF to the tail against 0.60 fF on the held signal nodes. Under it,
+       the threshold pair's weight follows the signal's common mode by about 0.16 mV per mV on the
+       schematic as on the drawn cell.
+     - moderate
+     - Not fixed. The threshold gate lanes are drawn 1.0 um from the tail column (19.22 to
+       20.09 mV, N44). Charge sharing between each side's held gates removes the common-mode
+       dependence on the schematic, but is not drawn, and needs the four held nodes matched to
+       about 1 fF and faster tracking at slow_cold (N45).
+     - Project row comparator_threshold_step, on the pending list.
+   * - D6
+     - CI took 201.5, 212.6 and 181.2 min of CPU in three runs on 8 cores, against the aim of
+       200 min, the last two with the same figures, because runs of one deck on this machine differ
+       by up to a quarter.
+     - moderate
+     - Not fixed with margin. KLU in the settle fixture, wake and stability benches and a 2 ns ceiling in the
+       power bench saved 5.7 min with the same figures (N46). The whole-macro runs of the agree and
+       convert benches, 118.5 min, are where a further cut must come from.
+     - The CPU line that ``.ci/run`` prints, recorded in the README's run-time table.

@@ -55,9 +55,10 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 ## Results
 
 Every figure is the worst over every corner and mismatch sample that its row names, with that
-corner, from the CI run of `.ci/run` on a clean clone at commit 17e8c76 on an 8-core machine
-(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 125 of 127 rows met,
-the two unmet rows on the pending list, and 3 of 3 planted faults caught). The OTA, the comparators
+corner, from the CI run of `.ci/run` on a clean clone at commit 379cad8 on an 8-core machine
+(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 126 of 127 rows met,
+the unmet row on the pending list, and 3 of 3 planted faults caught). The CI run at dfb5a97 gave
+the same figures. The OTA, the comparators
 and the string are simulated as their extracted layouts (capacitance only) wherever they appear, and
 the integrator network and the bias mirror as schematics.
 The model rows run the behavioural model on block figures that the model bench simulates at the same
@@ -66,19 +67,19 @@ mismatch rows among them.
 
 | Row | Worst figure | Source | Limit | Margin |
 |---|---|---|---|---|
-| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.3 dB (fast_hot, sample 5) | model | at least 72 dB | 5.3 dB |
-| sndr_stretch | 77.3 dB (fast_hot), missed in 5 of 20 runs (slow_hot, fast_hot) | model | at least 78 dB | -0.7 dB |
-| gain_error_trimmed | 0.124 % (tt, sample 4) | model | 0.25 % | 0.13 % |
-| gain_error_untrimmed (stretch) | 0.309 % (fast_hot, sample 2) | model | 1 % | 0.69 % |
-| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (every corner) | model and transistors | 1 % FSR | 0.80 % FSR |
+| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.2 dB (fast_hot, sample 2) | model | at least 72 dB | 5.2 dB |
+| sndr_stretch | 77.2 dB (fast_hot), missed in 8 of 20 runs (slow_hot, fast_hot) | model | at least 78 dB | -0.8 dB |
+| gain_error_trimmed | 0.054 % (slow_hot, sample 1) | model | 0.25 % | 0.20 % |
+| gain_error_untrimmed (stretch) | 0.440 % (fast_hot, sample 2) | model | 1 % | 0.56 % |
+| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (slow_hot, and 0 to 0.195 % at the others) | model and transistors | 1 % FSR | 0.80 % FSR |
 | convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (every corner) | transistors | 1 % FSR | 0.80 % FSR |
 | convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.234 % FSR (tt, both inputs) | transistors | 1 % FSR | 0.77 % FSR |
-| settling, 250 ns after a full-scale step, against the held phase | 0.022 % (slow_hot) | transistors | 0.1 % | 0.078 % |
+| settling, 250 ns after a full-scale step, against the held phase | 0.015 % (slow_hot) | transistors | 0.1 % | 0.085 % |
 | pm_int1 | 68.3 deg (fast_hot) | transistors | 55 deg | 13.3 deg |
 | pm_int2 | 79.0 deg (fast_hot) | transistors | 55 deg | 24.0 deg |
 | pm_cmfb | 72.4 deg (fast_hot) | transistors | 45 deg | 27.4 deg |
 | wakeup | 3.37 us (fast_hot) | transistors | 6.25 us | 2.88 us |
-| active_power | 378.3 uW (tt) | transistors | 600 uW | 222 uW |
+| active_power | 417.1 uW (tt), of which 103.6 uW in the string | transistors | 600 uW | 183 uW |
 | pd_current | 1.05 uA (fast_hot) | transistors | 2 uA | 0.95 uA |
 | logic_bench, failed checks | 0 | RTL in Icarus | 0 | |
 | logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | |
@@ -89,51 +90,49 @@ mismatch rows among them.
 | ota_dc_gain (OTA alone, signoff/ota.toml) | 64.7 dB (slow_hot) | transistors | at least 60 dB | 4.7 dB |
 | ota_sat_margin (project) | 166 mV (slow_cold) | transistors | at least 50 mV | 116 mV |
 | ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | transistors | 15 to 25 uA | 3.6 uA |
-| ota_match_step_int2, extracted x2 step against the schematic's (project) | 0.412 % (fast_hot) | transistors | 0.5 % | 0.088 % |
+| ota_match_step_int2, extracted x2 step against the schematic's (project) | 0.411 % (fast_hot) | transistors | 0.5 % | 0.089 % |
 | settle_step_int1 (project) | -501.8 mV (fast_hot) | transistors | -500 mV within 2 % | 1.6 % |
 | settle_step_int2 (project) | -249.1 mV (slow_cold) | transistors | -250 mV within 2 % | 1.7 % |
 | settle_state_int1, state after the first phase (project) | -501.8 mV (fast_hot) | transistors | -500 mV within 1 % | 0.6 % |
 | settle_state_int2 (project) | -250.5 mV (fast_hot) | transistors | -250 mV within 1 % | 0.8 % |
-| settle_release_int1 and _int2, state left by reset (project) | 0.0032 mV (slow_cold) and 0.032 mV (fast_hot) | transistors | 1 mV | 0.97 mV |
-| release_mismatch_int1 and _int2, 10 samples at tt and slow_hot (project) | 0.046 (tt, sample 4) and 0.269 mV (tt, sample 5) | transistors | 1 mV | 0.73 mV |
-| string_levels (project) | 16.9 ppm (slow_hot) | extracted string | 100 ppm | 83 ppm |
-| string_half_levels (project) | 18.0 ppm (slow_hot) | extracted string | 100 ppm | 82 ppm |
-| string_tap_tau (project) | 11.69 ns (slow_hot), 10.86 ns at slow_cold: not met, pending | extracted string | 10 ns | -1.69 ns |
+| settle_release_int1 and _int2, state left by reset (project) | 0.0033 mV (slow_cold) and 0.032 mV (fast_hot) | transistors | 1 mV | 0.97 mV |
+| release_mismatch_int1 and _int2, 10 samples at tt and slow_hot (project) | 0.045 (tt, sample 4) and 0.271 mV (tt, sample 5) | transistors | 1 mV | 0.73 mV |
+| string_levels (project) | 9.9 ppm (slow_hot) | extracted string | 100 ppm | 90 ppm |
+| string_half_levels (project) | 11.3 ppm (slow_hot) | extracted string | 100 ppm | 89 ppm |
+| string_tap_tau (project) | 8.82 ns (slow_hot) | extracted string | 10 ns | 1.18 ns |
 | string_cut (project) | 17.5 ohm (slow_cold) | extracted string | 20 ohm | 2.5 ohm |
-| comparator_decide (project) | 7.68 ns (slow_cold) | extracted comparator | 20 ns | 12.3 ns |
-| comparator_kickback (project) | 3.57 mV (fast_hot) | extracted comparator | 5 mV | 1.4 mV |
-| comparator_threshold_step (project), signal inputs 15 mV under VMID | 18.7 mV (fast_hot), 18.7 to 19.5 mV over the corners: not met, pending | extracted comparator | 20 mV within 0.5 mV | -0.8 mV |
+| comparator_decide (project) | 7.56 ns (slow_cold) | extracted comparator | 20 ns | 12.4 ns |
+| comparator_kickback (project) | 3.59 mV (fast_hot) | extracted comparator | 5 mV | 1.4 mV |
+| comparator_threshold_step (project), signal inputs 15 mV under VMID | 19.22 mV (fast_hot), 19.22 to 20.09 mV over the corners: not met, pending | extracted comparator | 20 mV within 0.5 mV | -0.28 mV |
 | trim_rejects (project), good parts rejected by the trim | 0 of 20 | model | 0 | |
 
 The planted faults were each caught in that run: the Miller capacitors at a tenth turn pm_int1 to
 22.7 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
 sub-string one unit low on the main string, in the schematic and the layout alike, takes
-string_levels to 4,051 to 4,085 ppm at the four corners. The string's own sign-off catches the same
-wiring drawn in the layout alone with its level row (4,085 ppm at slow_cold).
+string_levels to 4,297 to 4,318 ppm at the four corners. The string's own sign-off catches the same
+wiring drawn in the layout alone with its level row (4,318 ppm at slow_cold).
 
-The SNDR meets the stretch goal of 78 dB at tt and slow_cold in every sample, but not in 5 of the
+The SNDR meets the stretch goal of 78 dB at tt and slow_cold in every sample, but not in 8 of the
 20 runs at slow_hot and fast_hot, where the OTA's estimated noise is largest. The crossings of the
 specification's ranges are in doc/crossings.md (`make crossings` at commit b9adb80, all 15 rows
 met).
 
 ## Changes in this revision
 
-- The comparator and the string DAC are drawn (layout/comparator.tcl, layout/string_dac.tcl), each
-  signed off on its own (signoff/comparator.toml, signoff/string_dac.toml), and every bench that
-  holds them simulates their extracted netlists. See Layout below.
-- The string's units are four strips of 7.165 um instead of five of 5.73 um, the same width in all,
-  so that every unit can be mirrored about the array's centre. Every width and length is on the
-  drawing grid (Design notes, N35).
-- The comparator's delay pair is 0.45 um long instead of 1 um, because the drawn wiring had tripled
-  its delay at slow_cold (N38).
-- The loop fixture of the stability bench carries the four comparators in reset instead of an
-  estimated 180 fF on each OTA output.
-- The string bench's tap runs step at most 0.2 ns over 160 ns instead of 0.05 ns over 300 ns, with
-  the same figures to 0.03 % on the schematic (N37).
-- Two rows are unmet on the extracted blocks and stand on the pending list: the string's tap time
-  constant (11.69 ns at slow_hot against 10 ns, N40) and the comparator threshold step, which now
-  reads 18.7 to 19.5 mV against 20 +-0.5 mV instead of 21.8 to 23.3 mV (N39).
-- The schematic and extracted figures of every row that moved are compared in Design notes, N39.
+- The string's main strips are 12 um long instead of 20 um, so a unit is 150.7 ohm and the tap time
+  constant on the extracted string reads 8.82 ns at slow_hot against 10 ns (CI run of 379cad8),
+  against 11.69 ns in the CI run of 17e8c76. The string takes 103.6 uA of reference current at tt,
+  and the active power rose from 378.3 to 417.1 uW (power bench, extracted blocks, same two runs).
+  The drawn string is 142,051 um2 instead of 166,594 um2 (Design notes, N42).
+- The comparator's threshold gate lanes are drawn 1.0 um from the tail column instead of 0.6 um,
+  which brings the threshold step on the extracted comparator to 19.22 to 20.09 mV (CI run of
+  379cad8) from 18.7 to 19.5 mV (CI run of 17e8c76). The row is still
+  missed at fast_hot and stays on the pending list (N44). Charge sharing between each side's held
+  gates meets it on the schematic but is not drawn (N45).
+- The rises in the string's and the comparators' mismatch sigmas on the extracted blocks come from
+  sampling: over 60 samples the extracted and schematic netlists read alike (N42, N43).
+- The settle fixture and the wake and stability benches use KLU, and the power bench a 2 ns step
+  ceiling, with the same figures, to save CI time (N46).
 
 ## Model and trim
 
@@ -182,7 +181,7 @@ network's estimated wire loads.
 |---|---|---|---|---|
 | OTA core with SC CMFB and sharing switches | layout/ota.tcl | 18,115 um2 | 1,817 fF | signoff/ota.toml: DC gain |
 | Comparator, one cell used four times | layout/comparator.tcl | 2,517 um2 | 246 fF | signoff/comparator.toml: decision time |
-| String DAC with trim sub-strings, switches and cut | layout/string_dac.tcl | 166,594 um2 (339.6 x 490.2 um) | 10,057 fF | signoff/string_dac.toml: worst level |
+| String DAC with trim sub-strings, switches and cut | layout/string_dac.tcl | 142,051 um2 (339.6 x 418.0 um) | 9,773 fF | signoff/string_dac.toml: worst level |
 
 Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of each block's own sign-off
 (`signoff run`, this revision). Each passes DRC in the kit's KLayout deck and in Magic's full rules,
@@ -213,9 +212,11 @@ The input quad stands in two rows of two between shorted dummies, xinp and xinn 
 xthn below, so each side of the decision (inp with thn, inn with thp) holds one diagonal. The
 latch pair, its reset devices and the output inverters are mirrored about the cell's axis, and the
 hold capacitors with their sampling switches are mirrored in pairs above the PMOS row. The cell's
-own row, the decision time on its extracted netlist, reads 2.4 to 7.6 ns against 20 ns
-(`signoff run signoff/comparator.toml`, worst at slow_cold). Its delay pair was shortened to
-0.45 um after the drawn wiring had tripled its delay (Design notes, N38).
+own row, the decision time on its extracted netlist, reads 2.4 to 7.5 ns against 20 ns
+(`signoff run signoff/comparator.toml` in the CI run of 379cad8, worst at slow_cold). Its delay pair
+was shortened to 0.45 um after the drawn wiring had tripled its delay (Design notes, N38). The
+threshold gates' lanes keep 1.0 um from the tail's column, because the tail's fall at LATCH pulls
+the held thresholds down through that coupling and shrinks the threshold step (N44).
 
 ### String DAC
 
@@ -228,17 +229,19 @@ through the centre, point-symmetric about it, with the level-select switches and
 VMID legs beside them, and each cut switch is split between the two sides of the array. Dummy
 columns and rows surround every array edge. `tests/test_string_placement.py` solves the drawn
 placement under a linear sheet-resistance gradient of 1 % per 100 um in x and in y: the worst
-level, threshold or trim step moves by 9.19 ppm of full scale, against 10 ppm, while the same
+level, threshold or trim step moves by 7.37 ppm of full scale (a DC model of the drawn placement), against 10 ppm, while the same
 resistors in a plain line would move VMID by 15,477 ppm (Design notes, N36). The macro simulates
 the string from signoff's extraction with its couplings under 1 fF moved to ground on both nets,
 because the full set made every time step of a run pay for a dense matrix (N37). The string's own
 sign-off simulates the full extraction, and its planted fault, the +t/2 sub-string's low end
-drawn one unit low, takes its level row from under 17 ppm to over 4,000 ppm.
+drawn one unit low, takes its level row from 9.9 ppm to 4,318 ppm (slow_cold, full extraction, CI
+run of 379cad8).
 
-The extracted string misses one project row: its tap time constant reads 11.69 ns at slow_hot and
-10.86 ns at slow_cold against 10 ns (9.43 ns on the schematic). The main-string nodes carry about
-6.3 pF of tie wiring, and after a level step they recover together with the level taps. The row is
-on the pending list (Design notes, N40).
+The main strips are 12 um long. At 20 um the extracted string's tap time constant read 11.69 ns at
+slow_hot against 10 ns (CI run of 17e8c76), because the wiring added about a quarter to a schematic figure that was
+already within 6 % of the row. The shorter units cut the string's resistance at the half-level taps
+by 38 % and raise the reference current to 103.6 uA at tt (power bench, CI run of 379cad8), from
+about 65 uA for 64 units of 241.4 ohm across 1.0 V (Design notes, N40, N42).
 
 ## Mismatch
 
@@ -247,17 +250,17 @@ worst corner found for each. Every figure below comes from the same CI run as th
 
 | Rows | Samples | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench, extracted comparator) | 20 | 10 mV | 5.85 to 8.25 mV | 6.06 to 8.46 mV (slow_hot) |
+| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench, extracted comparator) | 20 | 10 mV | 5.91 to 8.35 mV | 6.12 to 8.54 mV (slow_hot) |
 | cap_cin1_cdac1, Cin1/Cdac1 sigma, each side (caps bench) | 30 | 667 ppm | 215 and 290 ppm | 218 and 295 ppm (fast_hot) |
 | cap_cin1_cf1, Cin1/Cf1 sigma, each side | 30 | 3333 ppm | 207 and 198 ppm | 210 and 202 ppm (fast_hot) |
 | cap_c2d_cf2, C2d/Cf2 sigma, each side | 30 | 3333 ppm | 644 and 731 ppm | 655 and 743 ppm (fast_hot) |
-| string_level, each of +-t and +-t/2 at every trim code (string bench, extracted string) | 20 | 100 ppm | 9.0 to 31.2 ppm | 9.0 to 31.2 ppm (slow_cold) |
-| string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 28.1 to 31.9 ppm | 28.2 to 32.1 ppm (slow_cold) |
-| release_mismatch_int1 and _int2, state left by reset (release bench, whole core extracted but the network and bias) | 10 | 1 mV | 0.046 and 0.269 mV | under those at slow_hot |
+| string_level, each of +-t and +-t/2 at every trim code (string bench, extracted string) | 20 | 100 ppm | 13.5 to 45.7 ppm | 13.6 to 45.9 ppm (slow_cold) |
+| string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 47.6 to 50.3 ppm | 47.9 to 50.6 ppm (slow_cold) |
+| release_mismatch_int1 and _int2, state left by reset (release bench, whole core extracted but the network and bias) | 10 | 1 mV | 0.045 and 0.271 mV | under those at slow_hot |
 
 The capacitor limits follow from the gain trim: at 667 ppm three sigma of Cin1/Cdac1 equal one 0.2 %
 trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. At 20 samples
-a sigma estimate is uncertain by about 16 %.
+a sigma estimate is uncertain by about 16 %. The string's sigmas grew with its shorter strips (smaller area), and over 60 samples the extracted and schematic netlists read alike (Design notes, N42, N43).
 
 ## Run time
 
@@ -272,37 +275,41 @@ The whole of `.ci/run` on a clean clone took, on this 8-core machine:
 |---|---|---|---|
 | 50b377b | 2,274 s wall, 12,215 s user, 147 s system | 206.0 min | comparator PASS, houla OPEN (125 of 127 rows, 3 of 3 faults), ota PASS, string_dac PASS |
 | 17e8c76 | 1,789 s wall, 11,519 s user, 130 s system | 194.1 min | the same verdicts, 3 of 3 faults in houla |
+| 1057730 | 1,895 s wall, 11,938 s user, 152 s system | 201.5 min | comparator PASS, houla OPEN (126 of 127 rows, 3 of 3 faults), ota PASS, string_dac PASS |
+| 379cad8 | 2,008 s wall, 12,605 s user, 151 s system | 212.6 min | the same verdicts |
+| dfb5a97 | 1,720 s wall, 10,736 s user, 138 s system | 181.2 min | the same verdicts, every figure as at 379cad8 |
 
-At commit 50b377b CI went over the aim of 200 min of CPU, and about 20 min of it was the planted
-string tap fault, which reran the model bench's 20 runs for the SNDR row. That fault now checks the
-string's level row (4 runs of the string bench). On 2 cores the same CPU would take about
-97 min of wall time, and the longest chain, one corner's agree bench, about 22 min.
+The last run is within the aim of 200 min of CPU, and the run before it, with the same figures and
+a layout script that writes the same GDS, was 6 % over. Between 1057730 and 379cad8 the settle,
+release, wake, stability and power benches were made cheaper (Design notes, N46). Runs of the same
+deck on this machine differ by up to a quarter, so a margin of about a fifth is still to be found
+before the aim holds in every run. On 2 cores the last run's CPU would take about 91 min of wall
+time, and the longest chain, one corner's agree bench, about 21 min.
 
-The time that each bench's runs took in the CI run at commit 50b377b (from the run folders' files,
-all eight cores busy), against the same figures at commit 7bb52aa, when only the OTA was drawn:
+The time that each bench's runs took in the CI run at commit dfb5a97 (from the run folders' files,
+all eight cores busy), against the same figures at commit 50b377b:
 
-| Bench | Runs | Sum of run times | Longest run | Before (sum, longest) | Time-out |
+| Bench | Runs | Sum of run times | Longest run | At 50b377b (sum, longest) | Time-out |
 |---|---|---|---|---|---|
-| agree (three whole-macro runs and the block decks a corner) | 4 | 83.3 min | 1,288 s | 45.1 min, 696 s | 150 min |
-| model | 20 | 20.2 min | 67 s | 10.9 min, 39 s | 30 min |
-| convert | 2 | 13.9 min | 418 s | 15.9 min, 478 s | 60 min |
-| offset | 44 | 9.5 min | 18 s | 7.6 min, 13 s | 10 min |
-| release | 20 | 8.9 min | 36 s | 4.8 min, 18 s | 5 min |
-| settle | 4 | 8.4 min | 148 s | 6.2 min, 104 s | 15 min |
-| power | 1 | 7.0 min | 418 s | 4.4 min, 261 s | 60 min |
-| wake | 4 | 5.5 min | 92 s | 3.2 min, 53 s | 5 min |
-| ota_match | 4 | 4.4 min | 72 s | 2.5 min, 39 s | 10 min |
-| stability | 4 | 3.5 min | 59 s | | 5 min |
-| comparator | 4 | 3.0 min | 49 s | 2.1 min, 34 s | 5 min |
-| string | 44 | 2.0 min | 10 s | 1.8 min, 17 s | 5 min |
-| flow | 1 | 1.7 min | 100 s | 1.4 min, 87 s | 40 min |
-| caps, powerdown, logic | 62 | 0.9 min | 26 s | | 5 to 10 min |
+| agree (three whole-macro runs and the block decks a corner) | 4 | 83.2 min | 1,275 s | 83.3 min, 1,288 s | 150 min |
+| model | 20 | 25.3 min | 85 s | 20.2 min, 67 s | 30 min |
+| convert | 2 | 12.8 min | 404 s | 13.9 min, 418 s | 60 min |
+| offset | 44 | 10.8 min | 19 s | 9.5 min, 18 s | 10 min |
+| settle | 4 | 6.3 min | 103 s | 8.4 min, 148 s | 15 min |
+| release | 20 | 5.7 min | 24 s | 8.9 min, 36 s | 5 min |
+| ota_match | 4 | 5.3 min | 86 s | 4.4 min, 72 s | 10 min |
+| power | 1 | 4.5 min | 268 s | 7.0 min, 418 s | 60 min |
+| wake | 4 | 4.1 min | 65 s | 5.5 min, 92 s | 5 min |
+| comparator | 4 | 2.7 min | 42 s | 3.0 min, 49 s | 5 min |
+| stability | 4 | 2.2 min | 38 s | 3.5 min, 59 s | 5 min |
+| string | 44 | 2.1 min | 9 s | 2.0 min, 10 s | 5 min |
+| flow | 1 | 1.7 min | 100 s | 1.7 min, 100 s | 40 min |
+| caps, powerdown, logic | 62 | 1.1 min | 25 s | 0.9 min, 26 s | 5 to 10 min |
 
-Every time-out is at least 1.5 times the longest run. The planted faults took 676 s of wall time,
-the string's own sign-off its DC sweep at four corners and its fault, and the comparator's and the
-OTA's own sign-offs under a minute each. The agree bench's whole-macro runs took about 1.7 times as long
-as at commit 7bb52aa, while the convert bench's did not grow, both with all cores busy. The side-by-side runs of the previous revision are in
-Design notes, N26 and N29.
+Every time-out is at least 1.5 times the longest run here and in the run at 379cad8 (longest agree
+run 1,564 s, model 104 s, convert 530 s). The planted faults took 56 s of wall time, and
+the comparator's, the OTA's and the string's own sign-offs a few minutes together. The side-by-side
+runs of earlier revisions are in Design notes, N26, N29 and N41.
 
 ## Documents
 

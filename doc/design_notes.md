@@ -546,10 +546,10 @@ Every figure is on the extracted OTA unless noted.
 |---|---|---|---|
 | comparator_decide | 1.54 ns (slow_cold) | 7.68 ns (slow_cold) | held-node and clock wiring slow the tracking before LATCH, so a 1 mV decision starts from less held overdrive (N38) |
 | comparator_kickback | 1.82 mV (fast_hot) | 3.57 mV (fast_hot) | SAMPLE rises earlier with the shorter delay pair (1.47 against 1.18 mV at tt on the schematic), and the extraction couples each held node to SAMPLE, SAMPLE_B and LATCH by 0.4 to 0.8 fF |
-| comparator_threshold_step | 21.8 to 23.3 mV, not met | 18.7 to 19.5 mV, met only at slow_cold | not isolated. The extraction couples each side's held signal node to the other side's held threshold node by 0.65 fF |
-| comparator_offset_1 to _4, sigma | 5.97 to 7.50 mV (slow_hot) | 5.85 to 8.46 mV (8.46 mV is comparator 3 at slow_hot) | not isolated. The cells are identical, and at 20 samples a sigma is uncertain by about 16 % |
-| string_tap_tau | 9.42 ns (slow_hot) | 11.69 ns (slow_hot), not met | wiring of the node ties between the four copies (N40) |
-| string_level sigmas | 8.3 to 29.3 ppm | 9.0 to 31.2 ppm | not separated between the four-strip units (N35) and the extraction |
+| comparator_threshold_step | 21.8 to 23.3 mV, not met | 18.7 to 19.5 mV, met only at slow_cold | the held threshold nodes couple to the tail by 1.95 fF against 0.60 fF on the held signal nodes, so they fall further when LATCH rises (N44) |
+| comparator_offset_1 to _4, sigma | 5.97 to 7.50 mV (slow_hot) | 5.85 to 8.46 mV (8.46 mV is comparator 3 at slow_hot) | sampling. The cells are identical, and over 60 samples the extracted and schematic sigmas agree (N43) |
+| string_tap_tau | 9.42 ns (slow_hot) | 11.69 ns (slow_hot), not met | wiring on every net of the tap path, the schematic already within 6 % of the row (N40, N42) |
+| string_level sigmas | 8.3 to 29.3 ppm | 9.0 to 31.2 ppm | sampling and the change from five strips a unit to four. The extracted netlist draws other numbers for its devices, and over 60 samples the extracted and schematic sigmas of one design agree (N42) |
 | string_half sigmas | 22.7 to 25.5 ppm | 28.1 to 32.1 ppm | as above |
 | release_mismatch_int1 and _int2 | 0.061 and 0.381 mV | 0.046 and 0.269 mV | the settle fixture holds the whole core, so the OTA drives the extracted comparators and the DAC levels come from the extracted string |
 | settle_release_int1 and _int2 | 0.00330 and 0.0307 mV | 0.00322 and 0.0316 mV | as above, on figures of a few microvolts |
@@ -593,3 +593,196 @@ Every figure is on the extracted OTA unless noted.
   small, and repeat runs on this machine have differed by about a quarter.
 - Not tried: a larger coupling bound for the string's simulation netlist (N37), or a reduced
   netlist for the comparators. Either would need its own check of the rows it moves.
+
+## N42. Tap time constant met with shorter string units
+- Seen: the redraw of the node ties that N40 asked for would not have reached the row. On a copy
+  of the extracted string at slow_hot (`signoff sim`, string bench), removing every capacitor on
+  the 65 main-string nets, ties and couplings between them included, gave 11.16 ns against 11.69 ns.
+  Removing the extracted capacitance of the level buses (dac_p, dac_n, tp, tn, hp, hn, vmid) gave
+  10.80 ns and that of the half-level sub-strings 11.05 ns. The extracted wiring adds about a
+  quarter to the schematic's 9.43 ns, spread over every net on the path.
+- Cause: the schematic itself was within 6 % of the row, because the main string's resistance at
+  m46 and m48 set most of the 5.75 kOhm seen from dac_p (N40).
+- Fix: the main strips are 12 um long instead of 20 um at the same width, so a unit is 150.7 ohm
+  instead of 241.4 ohm. The sub-strings stay at 4000 ohm, so their taps stay about 60 ohm apart and
+  no piece is drawn shorter than 1.2 um (at 2870 ohm with 14 um strips, pieces of 0.51 um broke the
+  contact spacing rules). The spanned units widen from 6.300 to 6.625 um to keep each pair in
+  parallel with its sub-string at two plain units. The sub-rows of the array are 17 um apart
+  instead of 25 um, and the array starts 8 um further from the centre band so that the first
+  sub-row's heads clear the node tracks.
+- Schematic sweep at slow_hot (string bench on the schematic, `ngspice` on `signoff sim`'s deck):
+  9.43 ns at 20 um, 7.52 ns at 14 um and 6.94 ns at 12 um, with the level error at 17.0, 11.7 and
+  9.9 ppm. Sub-strings scaled down with the unit gave 6.84 ns at 14 um but the short pieces above.
+- Drawn string at 12 um (`signoff sim`, extracted, this revision): 8.82 ns at slow_hot and 8.27 ns
+  at slow_cold. The string takes 88.5 uA at slow_hot instead of 55.2 uA, about 35 uW more at
+  1.0 V of reference.
+- The layout is 339.6 by 418.0 um (142,051 um2) with 9,773 fF of wiring, against 166,594 um2 and
+  10,057 fF, and the worst gradient shift of the placement is 7.37 ppm (-x) against 9.19 ppm.
+  Sub-string rows of eight pieces gave 6.15 ppm but need a ninth row in the band, and rows of
+  seven left no room for the tap switches, so the rows of nine stay.
+- The offset sigma of the levels grows with the smaller strip area, by about the square root of
+  20/12 (1.29) if the heads are left aside.
+- Level sigmas at slow_cold (string bench, `signoff sim`, this revision): over the 20 samples of
+  the rows, the extracted string reads 13.6 to 50.6 ppm and its schematic 9.9 to 42.7 ppm, the
+  same rise of about a quarter that N39 left unexplained. Over 60 samples the two read alike
+  (+-t/2 levels 32.6 to 39.4 ppm extracted and 34.7 to 40.3 ppm schematic, half levels 40.2 to
+  41.4 and 44.8 to 46.8 ppm). The seeds are fixed, but the extracted netlist orders its devices
+  differently and holds dummies, so each instance draws a different number, and the 20-sample
+  figures differ by sampling alone.
+
+## N43. Comparator offset sigmas over more samples
+- Seen: comparator 3's offset sigma read 8.46 mV at slow_hot over the row's 20 samples on the
+  extracted cell, against 5.97 to 7.50 mV for all four on the schematic (N39).
+- Over 60 samples at slow_hot (offset bench, `signoff sim --samples 60`, commit 8787030)
+  the extracted comparators read 5.76, 5.78, 6.94 and 5.67 mV and the schematic ones 6.26, 6.15,
+  5.85 and 6.57 mV. The four cells are identical, so the spread between them is sampling, and the
+  extraction does not raise the sigma. As for the string (N42), the extracted netlist draws other
+  numbers for its devices than the schematic at the same seed.
+## N44. Threshold step on the extracted comparator
+Figures are the offset bench's comparator 5, signal inputs 15 mV under VMID unless noted. Runs
+marked scratch use a copy of the extracted netlist in the bench's own deck, with single couplings
+removed or moved. All figures are on the extracted comparator.
+
+- Seen: the step read 19.09 mV at tt, 19.53 mV at slow_cold, 19.28 mV at slow_hot and 18.72 mV at
+  fast_hot (`signoff sim --samples 0`, commit 7d90250), against 22.4 mV at tt on the schematic.
+- Couplings removed at tt (scratch): every extracted capacitor, 22.41 mV. Every coupling of the four
+  held nodes, 21.78 mV. Only the held nodes to tail, 20.84 mV. Only the held nodes to SAMPLE and
+  SAMPLE_B, 19.78 mV. The held nodes to outa and outb, 19.16 mV. The 0.65 fF between a held signal
+  node and the other side's held threshold node, 19.03 mV. The 2.24 fF between inp and thp (and inn
+  and thn), 19.09 mV. The last two do not set the step.
+- Cause: hold_thp and hold_thn carry 1.95 fF to tail, against 0.60 fF on hold_inp and hold_inn,
+  and 0.58 fF to SAMPLE against 0.40 fF. Both fall as LATCH rises, so the held thresholds drop further
+  than the held signals and the threshold pair loses part of its overdrive. The threshold gates'
+  metal2 lanes run 0.6 um from the tail's metal2 column for about 12 um of the input quad, which
+  gives most of the extra 1.35 fF.
+- The shift does not follow the common mode. At tt the drawn cell read 17.03 mV with the signal
+  inputs at VMID and 15.22 mV at VMID + 15 mV (scratch). With hold_thp and hold_thn set to 0.60 fF on
+  tail, the difference moved to vss, it read 21.22 mV (tt) and 21.59 mV (slow_cold), and 18.84 and
+  18.53 mV at VMID. Every version, schematic or extracted, moves by about 0.16 mV per mV of signal
+  common mode, so a symmetric cell reads about 21.2 mV at this bench's level.
+- Sizing tried on the symmetric scratch netlist, at tt unless noted:
+
+| Change | Step |
+|---|---|
+| tail 2 um, 4 um | 21.22, 21.09 mV |
+| input devices 4/0.5 low-Vt | 21.03 mV |
+| input devices 4/0.15, 4/1 | 22.84, 21.09 mV |
+| input devices 2/1, tail 1 um or 4 um | 20.91 or 20.84 mV, 21.41 or 21.22 mV at slow_cold |
+| input devices 4/0.5 low-Vt, tail 4 um | 20.84 mV, 21.03 mV at slow_cold |
+| input devices 1/2 low-Vt, tail 4 um | 20.91, 22.66, 20.66, 20.84 mV (tt, slow_cold, slow_hot, fast_hot) |
+| input devices 2/1 low-Vt, tail 4 um | 20.78, 20.84, 20.53, 20.53 mV |
+
+- The last two move the step by about 0.7 mV over 15 mV of common mode, against 2.4 mV, but the
+  comparator bench (scratch) reads a decision of 49.6 and 45.4 ns at slow_cold and a kickback of 7.28
+  and 7.96 mV at fast_hot, against 20 ns and 5 mV. Neither is kept.
+- Fix, kept in part: layout/comparator.tcl draws the threshold gate lanes 1.0 um from the tail
+  column instead of 0.6 um, as far as the dummies' vss drops allow. hold_thp and hold_thn now carry
+  1.58 fF to tail. The step reads 19.66 mV at tt, 20.09 mV at slow_cold, 19.78 mV at slow_hot and
+  19.22 mV at fast_hot (`signoff sim --samples 0`), so fast_hot still misses. At VMID it reads 17.53,
+  17.22, 17.72 and 17.53 mV, and at VMID + 15 mV 15.66, 14.84, 15.91 and 16.09 mV (scratch), about
+  0.5 mV closer to 20 mV than before at every level.
+- `signoff run signoff/comparator.toml` passes with DRC and LVS clean and decisions of 2.73, 7.52,
+  3.57 and 2.43 ns. Kickback reads 2.55, 2.87, 2.61 and 3.59 mV (`signoff sim`, comparator bench).
+  Offset sigmas over 20 samples read 5.95, 6.66, 8.35 and 5.91 mV at tt and 6.16, 6.47, 8.54 and
+  6.12 mV at slow_hot (`signoff sim --samples 20`), against at most 8.46 mV in N39.
+- Open: the row is still pending. Note that the bench tests only the lower end of the OTA's common
+  mode, while the drawn cell errs most at the upper end, where the OTA sits at slow_hot (N33). A
+  remaining coupling that happens to bring the lower end into the row is no mend. The weighting must
+  stop following the common mode, for instance by sharing charge between each side's held gates
+  (N28), with the settle and string benches run again for the recharge it puts on the OTA outputs
+  and the threshold taps.
+
+## N45. Charge sharing between each side's held comparator gates
+Figures are the offset bench's comparator 5 with the signal inputs 15 mV under VMID ("under"), or
+15 mV over VMID in a scratch copy of the deck ("over"), and the comparator bench, all from
+`signoff sim --samples 0` at tt, slow_cold, slow_hot and fast_hot in that order. Schematic runs use
+signoff/houla.toml with the comparator's layout key removed. The switches are not drawn, so the runs
+marked drawn wiring use the extracted netlist of the cell at commit 862a434 with the new devices and
+the tail's new gate added by hand (scratch).
+
+- Attempt: a low-Vt transmission gate joins hold_inp to hold_thn (side a) and hold_inn to hold_thp
+  (side b) while SAMPLE is low, its NMOS on sample_b and its PMOS on sample. The sampling switches'
+  own thresholds keep them from conducting together with the sharing switches. Both devices of a
+  side then see the mean of their gates, so the decision is on (inp-inn)-(thp-thn) whatever their
+  transconductance.
+- Seen with switches of the sampling switches' size and the tail still on LATCH (schematic): the step
+  read 20.72, 22.59, 21.53 and 20.59 mV, and 19.28 mV over at tt. Sharing takes about 0.1 ns at tt
+  and more than 1 ns at slow_cold, while the tail starts the integration at once.
+- The tail was therefore delayed, first from latch_late with a long xlate1_n, then from a delay pair
+  of its own (first NMOS 0.42 um by 4 um) so that SAMPLE keeps its timing. With the tail delayed,
+  the schematic meets the row at every corner and both levels with the 1 um and 2 um switches.
+
+| Sharing switches, W of NMOS and PMOS | Tail gate | Step under (mV) | Step over (mV) | Decision at slow_cold, drawn wiring |
+|---|---|---|---|---|
+| 0.55 and 0.42 um | own pair | 20.03, 21.09, 20.28, 20.16 | 20.03, 18.97, 19.72, 20.16 | 8.08 ns |
+| 1 and 0.84 um | own pair | 20.03, 20.34, 20.03, 20.16 | 20.03, 19.66, 19.97, 20.16 | 9.40 ns |
+| 2 and 1.5 um | latch_late | 20.03, 20.03, 20.03, 20.09 | 20.03, 19.91, 19.97, 20.09 | 47.1 ns |
+| 2 and 1.5 um | own pair | 20.03, 20.09, 20.03, 20.16 | 20.03, 19.91, 20.03, 20.09 | 45.8 ns |
+
+- Schematic of the 1 and 0.84 um version (a scratch copy of the cell, not committed): decisions of 1.38, 2.18, 1.92 and
+  1.17 ns and kickback of 1.58, 0.48, 0.74 and 2.75 mV, against 0.93 to 1.54 ns and up to 1.82 mV
+  before (N34, N38). Offset sigmas over 20 samples (`--samples 20`) read 4.04, 7.03, 6.38 and
+  5.79 mV at tt and 4.09, 7.02, 6.44 and 5.87 mV at slow_hot, against 6.04, 5.99, 5.92 and
+  7.27 mV at tt before (N38). The settle bench at slow_hot reads
+  0.0153 % against 0.0155 % for the main line's schematic, with equal states, so the recharge of the
+  held nodes from the OTA outputs does not show at the integrators. The string bench was not run.
+- Drawn wiring, 1 and 0.84 um: the step reads 20.22, 20.34, 20.22 and 20.66 mV under and 19.72,
+  18.53, 19.47 and 20.47 mV over, so fast_hot under and slow_cold and slow_hot over miss. The
+  settle bench at slow_hot reads 0.0150 % against 0.0152 % for the extracted cell of 862a434.
+  Decisions read 3.26, 9.40, 4.38 and 2.97 ns and kickback 2.73, 2.09, 2.15 and 3.44 mV, against
+  2.73, 7.52, 3.57 and 2.43 ns and 2.55, 2.87, 2.61 and 3.59 mV for that cell (N44).
+- Cause of the offset of the step: the shared voltage weighs each gate by its node's capacitance,
+  and the drawn wiring puts 11.94 fF on hold_thn and hold_thp against 9.77 fF on hold_inp and
+  hold_inn. Adding 2.17 fF from hold_inp and hold_inn to vss (drawn wiring, 2 and 1.5 um switches,
+  tail on latch_late) moved the step from 20.47, 20.66, 20.53 and 20.72 mV under to 19.66, 19.91,
+  19.84 and 19.84 mV, and from 20.41, 20.78, 20.59 and 20.72 mV over to 19.66, 20.03, 19.91 and
+  19.78 mV, about 0.3 mV per fF. The four held nodes must
+  therefore match to about 1 fF, including the crossing wiring below.
+- Cause of the slow_cold spread: under drawn wiring the 1 um switches still share too slowly. A
+  0.42 um by 8 um delay NMOS reads 20.66 and 20.47 mV (under, over) at slow_cold and 20.47 and
+  20.53 mV at slow_hot, but the decision at slow_cold takes 46.7 ns.
+- Cause of the slow decisions: the bench's +1 mV decision follows a -50 mV step, and at slow_cold
+  the held nodes have not tracked it within one cycle. Just before LATCH rises, the net held
+  differential reads -0.39 mV on the cell of 862a434 and -0.74 mV with the 2 um switches on
+  latch_late (drawn wiring), and a wrong first decision costs a whole cycle. The row at slow_cold
+  therefore turns on fractions of a millivolt of tracking.
+- Layout: not drawn. Each switch joins a node drawn left of the axis to one drawn right of it
+  (hold_inp and hold_thn, hold_inn and hold_thp), so each needs a crossing of the channel, and the
+  crossings must keep the four held nodes matched to about 1 fF. DRC, LVS and every extracted run
+  of a drawn version are still to do.
+- Open: the row stays pending. The 1 and 0.84 um version with its own tail delay is the one to draw,
+  with the held signal nodes given the threshold nodes' capacitance and the sampling switches made
+  faster at slow_cold, or the decision row at slow_cold will be missed.
+
+## N46. Cost of CI with the shorter string units
+- Seen: the CI run at commit 1057730 took `make test: 1895.14 s wall, 11938.09 s user, 152.37 s
+  system CPU` on this 8-core machine, 201.5 min of CPU against the aim of 200 min. Its run folders
+  give the agree bench 88.9 min, the model bench 23.9 min, convert 14.0 min, release 10.9 min,
+  offset 10.5 min, settle 9.7 min and power 7.2 min, each 5 to 20 % over the run at commit 50b377b
+  with the same number of runs.
+- Paired runs of one deck, one after the other on this machine, vary by up to a quarter, so the
+  rise is not laid to any one change. A whole-macro deck of 20 us took 74 s with the extracted
+  string, 67 s with its schematic and 68 s with the comparators' schematic. Dropping the string's
+  152 dummy strips and merging its grounded capacitors made no difference that the spread could show.
+- Fix: the settle fixture (settle and release benches), the wake bench and the stability bench use
+  KLU, which the whole-macro decks already used. In paired runs the decks took 17 % (settle), 22 %
+  (release), 41 % (wake) and 34 % (stability) less time, and `signoff sim` at one corner each gave
+  the same figures as CI to the printed digits (pm_cmfb 72.415 against 72.4157 deg). The power
+  bench's step ceiling is 2 ns instead of 1 ns: 417.055 against 417.032 uW at tt, in 279 s of CPU
+  against 430 s in CI.
+- Not taken: KLU in the offset, string and comparator benches and in the model's string and
+  comparator deck. The offset bench's binary search moved by one or two steps of 0.0625 mV (the
+  threshold step at slow_cold read 20.22 against 20.09 mV), the string bench's worst level by about
+  8 ppm (17.5 against 9.9 ppm at slow_hot), the decision time by 0.6 %, and the model's SNDR by up
+  to 0.3 dB. A longer step ceiling in the searches moved them the same way.
+- Result: the CI run at commit 379cad8 took `make test: 2007.87 s wall, 12604.87 s user, 151.21 s
+  system CPU`, 212.6 min. The changed benches took 5.7 min less than at 1057730 (settle 8.1,
+  release 7.6, power 5.3, stability 2.2 and wake 4.3 min), and the unchanged ones 10 to 25 % more
+  (agree 101.0, model 27.7, convert 17.5 and offset 12.7 min), with every figure the same to the
+  printed digits but active_power (417.055 against 417.032 uW) and pm_cmfb (72.415 against
+  72.4157 deg). CI is over the aim, and with this machine's spread a cut of about a fifth is needed,
+  which only the whole-macro runs of the agree and convert benches (118.5 min) can give.
+- The CI run at commit dfb5a97, whose layout script writes the same GDS, took `make test: 1720.31 s
+  wall, 10735.60 s user, 138.34 s system CPU`, 181.2 min, with every figure as at 379cad8 (agree
+  83.2 min, model 25.3 min, convert 12.8 min). The same work thus took 181 to 213 min of CPU in two
+  runs, and the aim holds only in the faster one.
