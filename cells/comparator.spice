@@ -1,7 +1,12 @@
 .subckt comparator vdd vss inp inn thp thn latch q qb
 
 * TAIL
-xtail tail latch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light LATCH load, about 1 ns decision at slow_cold
+* The tail turns on after a delay of its own, once each side's held gates have shared their charge.
+xtail tail latch_tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, about 1 ns decision at slow_cold
+xtaild1_n latch_tail_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and weak, sets the delay
+xtaild1_p latch_tail_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, turns the tail off promptly
+xtaild2_n latch_tail latch_tail_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest
+xtaild2_p latch_tail latch_tail_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos
 
 * INPUT PAIRS
 * Side a sinks current for inp and thn, side b for inn and thp, so the decision is on (inp-inn)-(thp-thn).
@@ -14,7 +19,7 @@ xthp db hold_thp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * SAMPLING CLOCK
 * SAMPLE falls with LATCH and rises about half a nanosecond after LATCH falls, so the switches open
 * before the tail pulls down and close only after the reset has given back the channel charge of the
-* input pairs. The tail shares LATCH, so a slow LATCH edge lets some of that charge out first.
+* input pairs.
 xlate1_n latch_late_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the delay, at l=1 the drawn wiring tripled it at slow_cold
 xlate1_p latch_late_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xlate1_n
 xlate2_n latch_late latch_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest
@@ -39,6 +44,14 @@ xhold_inn hold_inn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches xhold_inp
 xswn_thp thp sample hold_thp vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ matches xswn_inp
 xswp_thp thp sample_b hold_thp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xswp_inp
 xhold_thp hold_thp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches xhold_inp
+
+* CHARGE SHARING
+* While SAMPLE is low each side's two held gates are joined, so both devices of a side see the mean
+* of its signal and threshold and the decision no longer weighs them by their transconductance.
+xsh_an hold_inp sample_b hold_thn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shares within the tail's delay at slow_cold, 1 um did not
+xsh_ap hold_inp sample hold_thn vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ carries the sharing at the upper input level
+xsh_bn hold_inn sample_b hold_thp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsh_an
+xsh_bp hold_inn sample hold_thp vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ matches xsh_ap
 
 * LATCH PAIR
 xna outa outb da vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area of 1/0.15, whose mismatch set most of the offset

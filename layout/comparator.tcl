@@ -24,9 +24,10 @@ proc stack {x y {toward 1}} {
 # from any track that one side's nodes meet and the other's do not, as such a neighbour gave
 # several millivolts of offset.
 set groups {
-    vss {inp inn} {hold_inp hold_inn} {thp thn} {hold_thp hold_thn}
+    vss {inp inn} {hold_inp hold_inn} {thn thp} {hold_thn hold_thp}
     tail sample {da db} shield outa outb shield {sa sb} q qb
     latch sample_up sample_b {qb_mid q_mid} vdd latch_late sample_mid latch_late_b
+    latch_tail_b latch_tail
 }
 set pitch 0.8
 set channel 3.4
@@ -164,9 +165,11 @@ box values 0 0 0 0
 # INPUT QUAD
 # Two rows of two between dummies: xinp and xinn above, xthp and xthn below, so side a (xinp, xthn)
 # and side b (xinn, xthp) each hold one diagonal. Every source faces outward. The lower row's
-# sources reach the upper row's on metal2, its drains cross to the other side through lanes at
-# the centre (one of them over a metal3 hop), and its gates go down and out to lanes beside the
-# quad. The dummies are covered in metal1, tied to the substrate rail below them.
+# sources reach the upper row's on metal2, and its drains and gates cross to their own side: the
+# drains through lanes at the centre (one of them over a metal3 hop), the gates below the quad
+# (one of them over a metal1 hop) to lanes beside it. Each side's held nodes then lie on that side,
+# where its charge-sharing switch joins them. The dummies are covered in metal1, tied to the
+# substrate rail below them.
 set column 1.395
 set dummy 3.385
 set lower_row -5.4
@@ -178,24 +181,37 @@ set lane_drain 0.45
 # vss drops allow (1.58 fF to the tail, 1.95 fF at 0.6 um, 0.60 fF on a held signal node).
 set lane_gate [expr {$outer + 1.0}]
 set quad_gate [expr {$lower_row - 2.275}]
-set quad_rail [expr {$quad_gate - 1.0}]
+set quad_rail [expr {$quad_gate - 1.9}]
 
 mos lower $nstd 4 0.5 [expr {-$column}] {tail da} hold_inp
 mos lower $nstd 4 0.5 $column {db tail} hold_inn
 
 set quad [device $nstd {w 4 l 0.5 nf 1 guard 0}]
-foreach side {-1 1} net {hold_thp hold_thn} {
+foreach side {-1 1} {
     set x [expr {$side * $column}]
     place $quad $x $lower_row
     set source [expr {$side * $outer}]
     via1 $source $lower_row
     rect metal2 [expr {$source - 0.07}] $lower_row [expr {$source + 0.07}] 0
     rect metal1 [expr {$x - 0.23}] [expr {$quad_gate - 0.115}] [expr {$x + 0.23}] [expr {$quad_gate + 0.115}]
-    via1 $x $quad_gate
-    set lane [expr {$side * $lane_gate}]
-    wire metal2 $x $quad_gate $lane $quad_gate 0.07
-    drop $net $lane $quad_gate metal2
 }
+
+# xthp's gate (hold_thp) crosses right on metal2, xthn's (hold_thn) left on metal2 below it, each
+# after a metal1 hop down from its pad. The gates take the tail's fall and the drains' through
+# their summed capacitance, so both crossings keep clear of the quad's drains, and hold_thp gets
+# hold_thn's hop and lane length as stubs.
+set cross(hold_thp) [expr {$quad_gate - 0.7}]
+set cross(hold_thn) [expr {$quad_gate - 1.2}]
+foreach side {-1 1} {
+    wire metal1 [expr {$side * $column}] $quad_gate [expr {$side * $column}] $cross(hold_thn) 0.07
+}
+via1 [expr {-$column}] $cross(hold_thp)
+wire metal2 [expr {-$column}] $cross(hold_thp) $lane_gate $cross(hold_thp) 0.07
+wire metal2 $lane_gate $cross(hold_thn) $lane_gate $cross(hold_thp) 0.07
+drop hold_thp $lane_gate $cross(hold_thp) metal2
+via1 $column $cross(hold_thn)
+wire metal2 $column $cross(hold_thn) [expr {-$lane_gate}] $cross(hold_thn) 0.07
+drop hold_thn [expr {-$lane_gate}] $cross(hold_thn) metal2
 
 # xthp's drain (db) crosses right on metal2, xthn's (da) left on metal3 above it
 set y [expr {$lower_row + 0.6}]
@@ -227,13 +243,14 @@ set edge(lower,a) $quad_edge
 set edge(lower,b) $quad_edge
 pair lower $nstd 2 0.3 {da outa} outb {db outb} outa
 pair lower $nlvt 0.55 0.15 {hold_inp inp} sample {hold_inn inn} sample
-pair lower $nlvt 0.55 0.15 {thp hold_thp} sample {thn hold_thn} sample
+pair lower $nlvt 0.55 0.15 {thn hold_thn} sample {thp hold_thp} sample
+pair lower $nlvt 2 0.15 {hold_inp hold_thn} sample_b {hold_inn hold_thp} sample_b
 pair lower $nstd 0.5 0.15 {vss sa} outa {vss sb} outb
 pair lower $nstd 0.5 0.15 {qb vss} sa {q vss} sb
 pair lower $nstd 0.5 0.15 {qb vss} q {q vss} qb
 
 set pairs_edge $edge(lower,b)
-single lower b $nstd 1 0.15 {tail vss} latch
+single lower b $nstd 1 0.15 {tail vss} latch_tail
 
 # PMOS ROW
 set edge(upper,a) 0.0
@@ -242,7 +259,8 @@ pair upper $pstd 2 0.15 {outa vdd} outb {outb vdd} outa
 pair upper $pstd 0.42 0.15 {outa vdd} latch {outb vdd} latch
 pair upper $pstd 0.42 0.15 {da vdd} latch {db vdd} latch
 set switch(inputs) [pair upper $plvt 0.42 0.35 {hold_inp inp} sample_b {hold_inn inn} sample_b]
-set switch(thresholds) [pair upper $plvt 0.42 0.35 {thp hold_thp} sample_b {thn hold_thn} sample_b]
+set switch(thresholds) [pair upper $plvt 0.42 0.35 {thn hold_thn} sample_b {thp hold_thp} sample_b]
+pair upper $plvt 1.68 0.35 {hold_inp hold_thn} sample {hold_inn hold_thp} sample
 pair upper $pstd 1 0.15 {vdd sa} outa {vdd sb} outb
 pair upper $pstd 2 0.15 {qb_mid vdd} sa {q_mid vdd} sb
 pair upper $pstd 2 0.15 {qb qb_mid} q {q q_mid} qb
@@ -258,6 +276,8 @@ single upper b $pstd 0.84 0.15 {sample_up sample_mid} latch_late
 single upper b $pstd 0.84 0.15 {sample_mid vdd} latch
 single upper b $pstd 0.42 0.15 {latch_late vdd} latch_late_b
 single upper b $pstd 0.42 0.45 {latch_late_b vdd} latch
+single upper b $pstd 0.42 0.15 {latch_tail_b vdd} latch
+single upper b $pstd 0.84 0.15 {latch_tail vdd} latch_tail_b
 set well_edge [expr {$edge(upper,b) + 1.2}]
 set link [expr {$well_edge + 0.5}]
 set edge(upper,b) [expr {$well_edge + 1.5}]
@@ -266,6 +286,8 @@ single upper b $nstd 0.42 0.15 {latch_late vss} latch_late_b
 single upper b $nstd 0.42 0.15 {sample_up vss} latch
 single upper b $nstd 0.42 0.15 {sample_up vss} latch_late
 single upper b $nstd 0.42 0.15 {sample_b vss} sample_up
+single upper b $nstd 0.42 4 {latch_tail_b vss} latch
+single upper b $nstd 0.42 0.15 {latch_tail vss} latch_tail_b
 
 rect metal4 [expr {$link - 0.15}] $track(sample) [expr {$link + 0.15}] $track(sample_up)
 foreach net {sample sample_up} {
@@ -309,7 +331,7 @@ set low [expr {$cy - $size / 2.0}]
 set under [expr {$cy - 2.85}]
 set cap [device sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]]
 foreach {a b origin flip column} [list hold_inp hold_inn 5.0 1 [expr {$switch(inputs) - 0.62}] \
-                                       hold_thp hold_thn 12.1 0 [expr {$switch(thresholds) + 0.62}]] {
+                                       hold_thn hold_thp 12.1 0 [expr {$switch(thresholds) + 0.62}]] {
     foreach side {-1 1} net [list $a $b] {
         set cx [expr {$side * $origin}]
         set mirrored [expr {$flip == ($side > 0)}]
