@@ -348,11 +348,14 @@ the row stands in ``signoff/pending`` and the table says so.
        the threshold pair's weight follows the signal's common mode by about 0.16 mV per mV on the
        schematic as on the drawn cell.
      - moderate
-     - Not fixed. The threshold gate lanes are drawn 1.0 um from the tail column (19.22 to
-       20.09 mV, N44). Charge sharing between each side's held gates removes the common-mode
-       dependence on the schematic, but is not drawn, and needs the four held nodes matched to
-       about 1 fF and faster tracking at slow_cold (N45).
-     - Project row comparator_threshold_step, on the pending list.
+     - Fixed. Each side's held signal and threshold gates share their charge before a delayed tail
+       turns on, so the decision is on the sum of each side's two inputs whatever their common
+       mode. The threshold nodes' crossing under the quad and the latch nodes' lines are drawn so
+       that the held threshold nodes stay matched, since the sharing halves the signal at the gates
+       and doubles the weight of any uneven kick (N45, N47).
+     - Project row comparator_threshold_step on the extracted comparator at every corner, with the
+       signal 15 mV under VMID (19.97 to 20.41 mV), and the same bench with the signal 15 mV over
+       VMID, run by hand (20.03 to 20.34 mV, N47).
    * - D6
      - CI took 201.5, 212.6 and 181.2 min of CPU in three runs on 8 cores, against the aim of
        200 min, the last two with the same figures, because runs of one deck on this machine differ

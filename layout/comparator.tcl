@@ -51,14 +51,20 @@ set top_track [expr {$channel + $pitch * ($i - 1)}]
 set upper [expr {$top_track + 3.2}]
 
 # a vertical line from (x, y) to the net's track: metal2 up from the NMOS row, metal4 down from above
+# The latch nodes sit on two tracks, so each of their lines runs on past its own track to the other's,
+# and every line beside them meets outa's as long as outb's.
 proc drop {net x y layer} {
     global track reach
     set t $track($net)
+    set end $t
+    if {$net in {outa outb}} {
+        set end [expr {$layer eq "metal2" ? max($track(outa), $track(outb)) : min($track(outa), $track(outb))}]
+    }
     if {$layer eq "metal2"} {
-        rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $t
+        rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $end
         via2 $x $t
     } else {
-        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $t
+        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $end
         via3 $x $t
     }
     lappend reach($net) $x
@@ -213,19 +219,24 @@ via1 $column $cross(hold_thn)
 wire metal2 $column $cross(hold_thn) [expr {-$lane_gate}] $cross(hold_thn) 0.07
 drop hold_thn [expr {-$lane_gate}] $cross(hold_thn) metal2
 
-# xthp's drain (db) crosses right on metal2, xthn's (da) left on metal3 above it
-set y [expr {$lower_row + 0.6}]
-via1 [expr {-$inner}] $lower_row
-wire metal2 [expr {-$inner}] $lower_row [expr {-$inner}] $y 0.07
-wire metal2 [expr {-$inner}] $y $lane_drain $y 0.07
-drop db $lane_drain $y metal2
-set y [expr {$lower_row + 1.3}]
-via1 $inner $lower_row
-rect metal2 [expr {$inner - 0.07}] $lower_row [expr {$inner + 0.07}] $y
-via2 $inner $y
-rect metal3 [expr {-$lane_drain}] [expr {$y - 0.19}] $inner [expr {$y + 0.19}]
-via2 [expr {-$lane_drain}] $y
-drop da [expr {-$lane_drain}] $y metal2
+# xthp's drain (db) crosses right on metal3, xthn's (da) left on metal3 above it. Each rises on
+# metal2 to the upper crossing and each lane starts at the lower one, so that both drains lie alike
+# over their own device and the gates beside them.
+set low [expr {$lower_row + 0.6}]
+set high [expr {$lower_row + 1.3}]
+foreach side {-1 1} {
+    via1 [expr {$side * $inner}] $lower_row
+    wire metal2 [expr {$side * $inner}] $lower_row [expr {$side * $inner}] $high 0.07
+}
+via2 [expr {-$inner}] $low
+rect metal3 [expr {-$inner}] [expr {$low - 0.19}] $lane_drain [expr {$low + 0.19}]
+via2 $lane_drain $low
+drop db $lane_drain $low metal2
+via2 $inner $high
+rect metal3 [expr {-$lane_drain}] [expr {$high - 0.19}] $inner [expr {$high + 0.19}]
+via2 [expr {-$lane_drain}] $high
+wire metal2 [expr {-$lane_drain}] $low [expr {-$lane_drain}] $high 0.07
+drop da [expr {-$lane_drain}] $high metal2
 
 foreach side {-1 1} {
     set x [expr {$side * $dummy}]

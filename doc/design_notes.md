@@ -786,3 +786,52 @@ the tail's new gate added by hand (scratch).
   wall, 10735.60 s user, 138.34 s system CPU`, 181.2 min, with every figure as at 379cad8 (agree
   83.2 min, model 25.3 min, convert 12.8 min). The same work thus took 181 to 213 min of CPU in two
   runs, and the aim holds only in the faster one.
+
+## N47. Charge sharing drawn in the comparator
+Figures are from `signoff sim --samples 0` on the extracted comparator unless noted, at tt,
+slow_cold, slow_hot and fast_hot in that order. "Under" and "over" mean the offset bench's signal
+inputs 15 mV under VMID (the bench as it stands) or 15 mV over it (a scratch copy of the deck).
+Runs marked scratch change the extracted netlist by hand in a copy of the bench's run folder.
+
+- The cell now joins hold_inp to hold_thn and hold_inn to hold_thp while SAMPLE is low, through a
+  low-Vt NMOS on sample_b and a low-Vt PMOS on sample, and the tail turns on from a delay pair of its
+  own (first NMOS 0.42 um by 4 um) once the sharing is done (N45). In the layout the threshold
+  sampling switches change sides, so each side's two held nodes lie on that side and its sharing
+  switches sit in both rows beside the other switches. The lower quad's gates now cross under the
+  quad to those lanes instead, and its drains cross as before.
+- First drawn version, 1 um and 0.84 um switches: the decision took 45 to 84 ns (`signoff run
+  signoff/comparator.toml`), because the first decision at +-1 mV was wrong. The cell's own offset
+  read -1.03 mV on the comparator bench's ramp against 0.03 mV on the schematic. Cause: the gates
+  now see half of the signal, so a common-mode kick that reaches one side's held nodes more than the
+  other's weighs twice as much as before. The tail's fall alone moves all four held nodes down by
+  about 110 mV at slow_cold. On a ramp of 0.5 mV steps, averaging each mirrored pair of couplings in
+  a scratch netlist gave -0.03 mV, and so did averaging those of hold_thn and hold_thp alone, so the
+  crossing under the quad was the cause. On a ramp of 0.1 mV steps, 0.1 fF more to vss on one held
+  threshold node moved the offset by 0.2 mV, and averaging the held threshold nodes' couplings to the
+  drains, which differed by about 0.05 fF, moved it by 0.8 mV.
+- Fixes, in the order drawn: the hold_thp crossing got hold_thn's metal1 hop and lane length as stubs,
+  both crossings moved 0.7 and 1.2 um below the quad's gate contacts, the quad's drains both cross on
+  metal3 with equal metal2 rises, and every vertical line of outa and outb runs on past its own track
+  to the other's, so the lines beside them see outa as long as outb. Offsets on the comparator
+  bench's ramp (0.1 mV steps, scratch deck) went from -1.1 mV to -0.6, -0.5, -0.5 and -0.7 mV. The
+  drains' crossing alone, before the outa and outb lines were evened out, made it worse (-1.1 mV at
+  tt), because the old crossing's asymmetry had offset theirs.
+- Sharing at slow_cold: with 1 um and 0.84 um switches the step read 21.09 mV, and the two held
+  nodes of a side were still 6 mV apart when the tail turned on (scratch). Switches of 2 um
+  (NMOS) and 1.68 um (PMOS) read 19.97 mV under and 20.22 mV over (scratch). A longer tail delay
+  (0.42 um by 6 um or 8 um) read 18.28 and 6.84 mV, because the decision then ends after the
+  bench's 20 ns window.
+- Result: the step reads 20.09, 19.97, 20.22 and 20.41 mV under and 20.03, 20.28, 20.34 and
+  20.34 mV over (scratch), against 15.2 to 16.1 mV over before (N44), so it no longer follows the
+  common mode. Comparators 1 to 4 read an offset of -0.72, -0.91, -0.59 and -0.84 mV in the same
+  runs, and that offset is part of the step. The rest is the held nodes' weighting. The threshold
+  nodes carry 15.9 fF of wiring, not counting their coupling to the signal node they share with,
+  against 13.3 fF on the signal nodes, so the threshold difference weighs about 4 % more (6 % at
+  fast_hot, where the MIM capacitors are smallest). The two errors largely cancel, and fast_hot
+  under keeps 0.09 mV to its limit.
+- Other rows on the drawn cell: decisions of 5.02, 9.54, 6.84 and 4.67 ns and kickback of 2.64 to
+  4.06 mV (fast_hot), against 20 ns and 5 mV. Offset sigmas over 20 samples read 7.22, 5.48, 5.18
+  and 7.22 mV at tt and 7.44, 5.49, 5.34 and 7.35 mV at slow_hot. The settle bench at slow_hot reads 0.0152 %, as before. The cell covers
+  3,355 um2 with 314 fF of extracted wiring, against 2,517 um2 and 246 fF.
+- Still open: held signal nodes given the threshold nodes' wiring, and a crossing that leaves the
+  threshold nodes matched to 0.01 fF, would bring both parts of the step to zero on their own.
