@@ -118,7 +118,9 @@ set sub_ends {
 
 # FLOOR PLAN
 # The main array is mirrored about y = 0, where the centre band holds the sub-strings and switches.
-set width 7.165
+# dummy strips take the width that most units have
+foreach unit [array names unit_width] {dict incr width_count $unit_width($unit)}
+set width [lindex [lsort -stride 2 -index 1 -integer -decreasing $width_count] 0]
 set pitch 7.7        ;# strip columns
 set row [expr {$unit_length + 5.0}]   ;# sub-rows
 set track_pitch 0.72  ;# node tracks
