@@ -124,11 +124,13 @@ met).
   against 11.69 ns in the CI run of 17e8c76. The string takes 103.6 uA of reference current at tt,
   and the active power rose from 378.3 to 417.1 uW (power bench, extracted blocks, same two runs).
   The drawn string is 142,051 um2 instead of 166,594 um2 (Design notes, N42).
-- The comparator's threshold gate lanes are drawn 1.0 um from the tail column instead of 0.6 um,
-  which brings the threshold step on the extracted comparator to 19.22 to 20.09 mV (CI run of
-  379cad8) from 18.7 to 19.5 mV (CI run of 17e8c76). The row is still
-  missed at fast_hot and stays on the pending list (N44). Charge sharing between each side's held
-  gates meets it on the schematic but is not drawn (N45).
+- Each comparator joins its side's held signal and threshold gates while SAMPLE is low, and its tail
+  turns on from a delay pair of its own once they have shared their charge, so the decision is on
+  the sum of each side's inputs whatever their common mode. The threshold step on the extracted
+  comparator reads 19.97 to 20.41 mV with the signal 15 mV under VMID and 20.03 to 20.34 mV with it
+  15 mV over VMID (`signoff sim`, by hand for the second), against 19.22 to 20.09 mV and 14.8 to
+  16.1 mV before, and the row leaves the pending list. The drawn cell grew from 2,517 to 3,355 um2
+  (Design notes, N45, N47).
 - The rises in the string's and the comparators' mismatch sigmas on the extracted blocks come from
   sampling: over 60 samples the extracted and schematic netlists read alike (N42, N43).
 - The settle fixture and the wake and stability benches use KLU, and the power bench a 2 ns step
@@ -180,7 +182,7 @@ network's estimated wire loads.
 | Block | Script | Area | Extracted wiring | Own sign-off |
 |---|---|---|---|---|
 | OTA core with SC CMFB and sharing switches | layout/ota.tcl | 18,115 um2 | 1,817 fF | signoff/ota.toml: DC gain |
-| Comparator, one cell used four times | layout/comparator.tcl | 2,517 um2 | 246 fF | signoff/comparator.toml: decision time |
+| Comparator, one cell used four times | layout/comparator.tcl | 3,355 um2 | 314 fF | signoff/comparator.toml: decision time |
 | String DAC with trim sub-strings, switches and cut | layout/string_dac.tcl | 142,051 um2 (339.6 x 418.0 um) | 9,773 fF | signoff/string_dac.toml: worst level |
 
 Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of each block's own sign-off
@@ -209,14 +211,16 @@ bench that holds the OTA simulate its extracted netlist (capacitance only).
 ![Comparator layout](doc/comparator_layout.png)
 
 The input quad stands in two rows of two between shorted dummies, xinp and xinn above and xthp and
-xthn below, so each side of the decision (inp with thn, inn with thp) holds one diagonal. The
-latch pair, its reset devices and the output inverters are mirrored about the cell's axis, and the
-hold capacitors with their sampling switches are mirrored in pairs above the PMOS row. The cell's
-own row, the decision time on its extracted netlist, reads 2.4 to 7.5 ns against 20 ns
-(`signoff run signoff/comparator.toml` in the CI run of 379cad8, worst at slow_cold). Its delay pair
-was shortened to 0.45 um after the drawn wiring had tripled its delay (Design notes, N38). The
-threshold gates' lanes keep 1.0 um from the tail's column, because the tail's fall at LATCH pulls
-the held thresholds down through that coupling and shrinks the threshold step (N44).
+xthn below, so each side of the decision (inp with thn, inn with thp) holds one diagonal. The lower
+row's gates cross under the quad, so each side's two held nodes lie on that side with the
+switches that join them while SAMPLE is low. The latch pair, its reset devices and the output
+inverters are mirrored about the cell's axis, and the hold capacitors with their sampling switches
+are mirrored in pairs above the PMOS row. Because the sharing halves the signal at the gates, an
+uneven kick weighs twice as much as in a plain StrongARM, so the held threshold nodes' crossing and
+the latch nodes' lines are drawn to keep every mirrored pair of couplings within a few hundredths
+of a femtofarad (Design notes, N47). The cell's own row, the decision time on its extracted netlist,
+reads 4.7 to 9.5 ns against 20 ns (`signoff run signoff/comparator.toml` at this revision, worst
+at slow_cold).
 
 ### String DAC
 

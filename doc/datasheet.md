@@ -71,7 +71,7 @@ assembled into one macro layout.
 | Block | Area | Extracted wiring |
 |---|---|---|
 | OTA core with SC CMFB and sharing switches | 18,115 um2 | 1,817 fF |
-| Comparator (four instances) | 2,517 um2 each | 246 fF each |
+| Comparator (four instances) | 3,355 um2 each | 314 fF each |
 | String DAC with trim sub-strings, switches and power-down cut | 142,051 um2 | 9,773 fF |
 
 Areas and wiring are the figures of each block's own `signoff run` (signoff/ota.toml,
@@ -181,10 +181,11 @@ generators).
 
 ![Comparator layout](comparator_layout.png)
 
-One comparator, 2,517 um2. The input quad is common-centroid between dummies, and the latch, its
-reset devices, the hold capacitors and the sampling switches are mirrored side for side.
+One comparator, 3,355 um2. The input quad is common-centroid between dummies, and the latch, its
+reset devices, the hold capacitors and the sampling and charge-sharing switches are mirrored side
+for side.
 
 ![String DAC layout](string_dac_layout.png)
 
-The string DAC, 339.6 by 490.2 um. Four folded copies of the 64-unit string are mirrored about the
+The string DAC, 339.6 by 418.0 um. Four folded copies of the 64-unit string are mirrored about the
 centre, where the trim sub-strings and the switches lie.
