@@ -838,8 +838,8 @@ Runs marked scratch change the extracted netlist by hand in a copy of the bench'
 
 | Row | Schematic | Extracted | Cause of the change |
 |---|---|---|---|
-| comparator_decide | 1.34, 2.13, 1.88, 1.15 ns | 5.02, 9.54, 6.83, 4.66 ns | wiring on SAMPLE, sample_b and the tail's delay pair (N38) |
-| comparator_kickback | 1.49, 0.49, 0.69, 2.60 mV | 3.07, 2.70, 2.64, 4.06 mV | held nodes' couplings to the clock tracks |
+| comparator_decide | 1.34, 2.13, 1.88, 1.15 ns | 5.02, 9.54, 6.83, 4.66 ns | not isolated; wiring on the delay pairs tripled one of them before (N38), and the tail's pair is new |
+| comparator_kickback | 1.49, 0.49, 0.69, 2.60 mV | 3.07, 2.70, 2.64, 4.06 mV | not isolated; each held node carries about 3.8 fF to SAMPLE and sample_b in the extraction, which the schematic lacks |
 | comparator_threshold_step, under | 20.03, 20.09, 20.03, 20.16 mV | 20.09, 19.97, 20.22, 20.41 mV | held-node weighting and the cell's own offset, above |
 | comparator offsets 1 to 4 at tt, nominal | 0.03 mV | -0.72 mV | the remaining asymmetry of the held threshold nodes, above |
 | comparator_offset_1 to _4 at tt, 20 samples | 4.09, 7.45, 6.54, 6.15 mV | 7.22, 5.48, 5.18, 7.22 mV | sampling: the two netlists draw their devices in another order (N43) |
