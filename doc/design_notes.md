@@ -846,3 +846,31 @@ Runs marked scratch change the extracted netlist by hand in a copy of the bench'
 
 - Still open: held signal nodes given the threshold nodes' wiring, and a crossing that leaves the
   threshold nodes matched to 0.01 fF, would bring both parts of the step to zero on their own.
+
+## N48. Cost of the whole-macro runs, solver attempts
+Figures are from whole-macro decks written by the agree bench's deck function and from the convert
+bench's deck, run by hand on one thread each at commit 9f67226 (extracted OTA, comparators and
+string).
+
+- Seen: in one convert run at tt and -0.8 of full scale (`.options acct`, 499.7 s of user CPU), the
+  device load took 68 % of the CPU, the factor 12 %, the truncation-error check 6 % and the solve 3 %.
+  Icarus took about 0.3 %. The run had 31,162 accepted and 3,841 rejected time points and 5,569
+  equations. The nine clock slots of a sample in which no output of the RTL moves held 21 % of the
+  points, mostly restarts after the clock's breakpoint marks, and the seven slots with an output edge
+  held the rest, mostly in the 3 ns after each edge.
+- Tried, on the first 16 us of the run: itl4 20 and lower abstol or vntol changed no code and few
+  points. reltol 2e-3 and xtrtol 10 or 14 cut the points by 6 to 10 % with the same first codes, and
+  chgtol 1e-13 and xtrtol 28 changed codes. Dropping the 20 dummy transistors, the 152 dummy string
+  strips and the 310 extracted capacitors under 0.1 fF left the points unchanged. Ceilings of 48.8 ns
+  (half a clock period) or more let one step pass two unmarked clock crossings, and the RTL lost
+  clocks.
+- Tried on whole runs: marks only at the seven crossings that start an output slot, with a 40 ns
+  ceiling and xtrtol 14, took 22 % less CPU (514 against 402 s in a pair started together, 2,725
+  against 2,141 s over five agree runs) and 26 % fewer points. Every run's code sequence changed, and
+  the 128-code mean moved by one code in two of seven runs (convert at +0.8, 3.6016 against
+  3.6094, and agree at slow_cold and +0.5, 3.0078 against 3.0000). The marks alone with the 40 ns
+  ceiling saved 0 to 8 % and moved one agree mean. xtrtol 14 alone moved the convert mean at +0.8.
+- Not taken. Each mean resolves 1/128 of a code, and any change of the time points reaches a
+  near-tie decision somewhere in 128 codes, so no solver setting tried saves a fifth with every
+  printed figure unchanged. A lasting cut needs a cheaper circuit in the whole-macro runs. The
+  agree bench at slow_hot and fast_hot and `signoff sim` with a changed deck were not run.
