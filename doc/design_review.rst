@@ -359,9 +359,11 @@ the row stands in ``signoff/pending`` and the table says so.
    * - D6
      - CI took 201.5, 212.6 and 181.2 min of CPU in three runs on 8 cores, against the aim of
        200 min, the last two with the same figures, because runs of one deck on this machine differ
-       by up to a quarter.
-     - moderate
-     - Not fixed with margin. KLU in the settle fixture, wake and stability benches and a 2 ns ceiling in the
-       power bench saved 5.7 min with the same figures (N46). The whole-macro runs of the agree and
-       convert benches, 118.5 min, are where a further cut must come from.
+       by up to a quarter. With the charge-sharing comparator it took 238.9 min, and each
+       whole-macro run about 11 % more than before in a side-by-side run (N47).
+     - serious
+     - Not fixed. KLU in the settle fixture, wake and stability benches and a 2 ns ceiling in the
+       power bench saved 5.7 min with the same figures (N46). Solver settings that save a fifth of a
+       whole-macro run move its 128-code means by one code (N48). A cheaper circuit in the
+       whole-macro runs of the agree and convert benches (141.8 min) is still to be found.
      - The CPU line that ``.ci/run`` prints, recorded in the README's run-time table.

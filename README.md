@@ -55,10 +55,9 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 ## Results
 
 Every figure is the worst over every corner and mismatch sample that its row names, with that
-corner, from the CI run of `.ci/run` on a clean clone at commit 379cad8 on an 8-core machine
-(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF OPEN houla": 126 of 127 rows met,
-the unmet row on the pending list, and 3 of 3 planted faults caught). The CI run at dfb5a97 gave
-the same figures. The OTA, the comparators
+corner, from the CI run of `.ci/run` on a clean clone at commit 7074a56 on an 8-core machine
+(`signoff run signoff/houla.toml`, whose last line was "SIGNOFF PASS houla": 127 of 127 rows met,
+and 3 of 3 planted faults caught). The pending list is empty. The OTA, the comparators
 and the string are simulated as their extracted layouts (capacitance only) wherever they appear, and
 the integrator network and the bias mirror as schematics.
 The model rows run the behavioural model on block figures that the model bench simulates at the same
@@ -67,20 +66,20 @@ mismatch rows among them.
 
 | Row | Worst figure | Source | Limit | Margin |
 |---|---|---|---|---|
-| sndr, -6 dBFS at 996 Hz, 10 kHz band | 77.2 dB (fast_hot, sample 2) | model | at least 72 dB | 5.2 dB |
-| sndr_stretch | 77.2 dB (fast_hot), missed in 8 of 20 runs (slow_hot, fast_hot) | model | at least 78 dB | -0.8 dB |
+| sndr, -6 dBFS at 996 Hz, 10 kHz band | 76.5 dB (fast_hot, sample 2) | model | at least 72 dB | 4.5 dB |
+| sndr_stretch | 76.5 dB (fast_hot), missed in 13 of 20 runs (every corner) | model | at least 78 dB | -1.5 dB |
 | gain_error_trimmed | 0.054 % (slow_hot, sample 1) | model | 0.25 % | 0.20 % |
-| gain_error_untrimmed (stretch) | 0.440 % (fast_hot, sample 2) | model | 1 % | 0.56 % |
-| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (slow_hot, and 0 to 0.195 % at the others) | model and transistors | 1 % FSR | 0.80 % FSR |
+| gain_error_untrimmed (stretch) | 0.440 % (fast_hot, sample 4) | model | 1 % | 0.56 % |
+| agreement, model against transistors, 128-code means from reset | 0.195 % FSR (every corner) | model and transistors | 1 % FSR | 0.80 % FSR |
 | convert, 128-code mean from reset at 0 and +-50 % (agree bench) | 0.195 % FSR (every corner) | transistors | 1 % FSR | 0.80 % FSR |
 | convert_tt, 128-code mean at +-80 % of full scale from PD release | 0.234 % FSR (tt, both inputs) | transistors | 1 % FSR | 0.77 % FSR |
 | settling, 250 ns after a full-scale step, against the held phase | 0.015 % (slow_hot) | transistors | 0.1 % | 0.085 % |
-| pm_int1 | 68.3 deg (fast_hot) | transistors | 55 deg | 13.3 deg |
-| pm_int2 | 79.0 deg (fast_hot) | transistors | 55 deg | 24.0 deg |
-| pm_cmfb | 72.4 deg (fast_hot) | transistors | 45 deg | 27.4 deg |
-| wakeup | 3.37 us (fast_hot) | transistors | 6.25 us | 2.88 us |
-| active_power | 417.1 uW (tt), of which 103.6 uW in the string | transistors | 600 uW | 183 uW |
-| pd_current | 1.05 uA (fast_hot) | transistors | 2 uA | 0.95 uA |
+| pm_int1 | 67.9 deg (fast_hot) | transistors | 55 deg | 12.9 deg |
+| pm_int2 | 78.4 deg (fast_hot) | transistors | 55 deg | 23.4 deg |
+| pm_cmfb | 72.2 deg (fast_hot) | transistors | 45 deg | 27.2 deg |
+| wakeup | 3.36 us (fast_hot) | transistors | 6.25 us | 2.89 us |
+| active_power | 418.8 uW (tt), of which 103.6 uW in the string | transistors | 600 uW | 181 uW |
+| pd_current | 1.20 uA (fast_hot) | transistors | 2 uA | 0.80 uA |
 | logic_bench, failed checks | 0 | RTL in Icarus | 0 | |
 | logic_reset, unknown outputs | 0 | RTL in Icarus | 0 | |
 | flow_slack_slow (ss_100C_1v60 Liberty, 5 % derate) | 0.431 ns | routed netlist | at least 0 | 0.431 ns |
@@ -90,30 +89,33 @@ mismatch rows among them.
 | ota_dc_gain (OTA alone, signoff/ota.toml) | 64.7 dB (slow_hot) | transistors | at least 60 dB | 4.7 dB |
 | ota_sat_margin (project) | 166 mV (slow_cold) | transistors | at least 50 mV | 116 mV |
 | ota_tail_current (project) | 18.6 uA (slow_cold) to 21.1 uA (fast_hot) | transistors | 15 to 25 uA | 3.6 uA |
-| ota_match_step_int2, extracted x2 step against the schematic's (project) | 0.411 % (fast_hot) | transistors | 0.5 % | 0.089 % |
+| ota_match_step_int2, extracted x2 step against the schematic's (project) | 0.412 % (fast_hot) | transistors | 0.5 % | 0.088 % |
 | settle_step_int1 (project) | -501.8 mV (fast_hot) | transistors | -500 mV within 2 % | 1.6 % |
 | settle_step_int2 (project) | -249.1 mV (slow_cold) | transistors | -250 mV within 2 % | 1.7 % |
 | settle_state_int1, state after the first phase (project) | -501.8 mV (fast_hot) | transistors | -500 mV within 1 % | 0.6 % |
 | settle_state_int2 (project) | -250.5 mV (fast_hot) | transistors | -250 mV within 1 % | 0.8 % |
 | settle_release_int1 and _int2, state left by reset (project) | 0.0033 mV (slow_cold) and 0.032 mV (fast_hot) | transistors | 1 mV | 0.97 mV |
-| release_mismatch_int1 and _int2, 10 samples at tt and slow_hot (project) | 0.045 (tt, sample 4) and 0.271 mV (tt, sample 5) | transistors | 1 mV | 0.73 mV |
+| release_mismatch_int1 and _int2, 10 samples at tt and slow_hot (project) | 0.045 (tt, sample 4) and 0.270 mV (tt, sample 5) | transistors | 1 mV | 0.73 mV |
 | string_levels (project) | 9.9 ppm (slow_hot) | extracted string | 100 ppm | 90 ppm |
 | string_half_levels (project) | 11.3 ppm (slow_hot) | extracted string | 100 ppm | 89 ppm |
 | string_tap_tau (project) | 8.82 ns (slow_hot) | extracted string | 10 ns | 1.18 ns |
 | string_cut (project) | 17.5 ohm (slow_cold) | extracted string | 20 ohm | 2.5 ohm |
-| comparator_decide (project) | 7.56 ns (slow_cold) | extracted comparator | 20 ns | 12.4 ns |
-| comparator_kickback (project) | 3.59 mV (fast_hot) | extracted comparator | 5 mV | 1.4 mV |
-| comparator_threshold_step (project), signal inputs 15 mV under VMID | 19.22 mV (fast_hot), 19.22 to 20.09 mV over the corners: not met, pending | extracted comparator | 20 mV within 0.5 mV | -0.28 mV |
+| comparator_decide (project) | 9.54 ns (slow_cold) | extracted comparator | 20 ns | 10.5 ns |
+| comparator_kickback (project) | 4.06 mV (fast_hot) | extracted comparator | 5 mV | 0.94 mV |
+| comparator_threshold_step (project), signal inputs 15 mV under VMID | 20.41 mV (fast_hot), 19.97 to 20.41 mV over the corners | extracted comparator | 20 mV within 0.5 mV | 0.09 mV |
 | trim_rejects (project), good parts rejected by the trim | 0 of 20 | model | 0 | |
 
 The planted faults were each caught in that run: the Miller capacitors at a tenth turn pm_int1 to
-22.7 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
+22.6 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
 sub-string one unit low on the main string, in the schematic and the layout alike, takes
 string_levels to 4,297 to 4,318 ppm at the four corners. The string's own sign-off catches the same
 wiring drawn in the layout alone with its level row (4,318 ppm at slow_cold).
 
-The SNDR meets the stretch goal of 78 dB at tt and slow_cold in every sample, but not in 8 of the
-20 runs at slow_hot and fast_hot, where the OTA's estimated noise is largest. The crossings of the
+The SNDR misses the stretch goal of 78 dB in 13 of the 20 runs, and in every run at slow_hot and
+fast_hot, where the OTA's estimated noise is largest. Against the CI run of 379cad8 (8 misses, worst
+77.2 dB), the only block changed is the comparator, whose figures the model bench takes from the
+charge-sharing cell at each corner and seed (Design notes, N47). Which of its figures moved the
+SNDR was not isolated. The crossings of the
 specification's ranges are in doc/crossings.md (`make crossings` at commit b9adb80, all 15 rows
 met).
 
@@ -135,6 +137,8 @@ met).
   sampling: over 60 samples the extracted and schematic netlists read alike (N42, N43).
 - The settle fixture and the wake and stability benches use KLU, and the power bench a 2 ns step
   ceiling, with the same figures, to save CI time (N46).
+- CI took 238.9 min of CPU on 8 cores against the aim of 200 min (CI run of 7074a56), partly because
+  each whole-macro run with the charge-sharing comparator costs about 11 % more (Run time, below).
 
 ## Model and trim
 
@@ -254,13 +258,13 @@ worst corner found for each. Every figure below comes from the same CI run as th
 
 | Rows | Samples | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench, extracted comparator) | 20 | 10 mV | 5.91 to 8.35 mV | 6.12 to 8.54 mV (slow_hot) |
+| comparator_offset_1 to _4, offset sigma of each comparator, signal inputs 15 mV under VMID (offset bench, extracted comparator) | 20 | 10 mV | 5.18 to 7.22 mV | 5.34 to 7.44 mV (slow_hot) |
 | cap_cin1_cdac1, Cin1/Cdac1 sigma, each side (caps bench) | 30 | 667 ppm | 215 and 290 ppm | 218 and 295 ppm (fast_hot) |
 | cap_cin1_cf1, Cin1/Cf1 sigma, each side | 30 | 3333 ppm | 207 and 198 ppm | 210 and 202 ppm (fast_hot) |
 | cap_c2d_cf2, C2d/Cf2 sigma, each side | 30 | 3333 ppm | 644 and 731 ppm | 655 and 743 ppm (fast_hot) |
 | string_level, each of +-t and +-t/2 at every trim code (string bench, extracted string) | 20 | 100 ppm | 13.5 to 45.7 ppm | 13.6 to 45.9 ppm (slow_cold) |
 | string_half, +t/2 against t/2 at every trim code | 20 | 100 ppm | 47.6 to 50.3 ppm | 47.9 to 50.6 ppm (slow_cold) |
-| release_mismatch_int1 and _int2, state left by reset (release bench, whole core extracted but the network and bias) | 10 | 1 mV | 0.045 and 0.271 mV | under those at slow_hot |
+| release_mismatch_int1 and _int2, state left by reset (release bench, whole core extracted but the network and bias) | 10 | 1 mV | 0.045 and 0.270 mV | under those at slow_hot |
 
 The capacitor limits follow from the gain trim: at 667 ppm three sigma of Cin1/Cdac1 equal one 0.2 %
 trim step. The other two ratios are loop coefficients, held to a third of 1 % in sigma. At 20 samples
@@ -282,36 +286,40 @@ The whole of `.ci/run` on a clean clone took, on this 8-core machine:
 | 1057730 | 1,895 s wall, 11,938 s user, 152 s system | 201.5 min | comparator PASS, houla OPEN (126 of 127 rows, 3 of 3 faults), ota PASS, string_dac PASS |
 | 379cad8 | 2,008 s wall, 12,605 s user, 151 s system | 212.6 min | the same verdicts |
 | dfb5a97 | 1,720 s wall, 10,736 s user, 138 s system | 181.2 min | the same verdicts, every figure as at 379cad8 |
+| 7074a56 | 2,365 s wall, 14,226 s user, 109 s system | 238.9 min | comparator PASS, houla PASS (127 of 127 rows, 3 of 3 faults), ota PASS, string_dac PASS |
 
-The last run is within the aim of 200 min of CPU, and the run before it, with the same figures and
-a layout script that writes the same GDS, was 6 % over. Between 1057730 and 379cad8 the settle,
-release, wake, stability and power benches were made cheaper (Design notes, N46). Runs of the same
-deck on this machine differ by up to a quarter, so a margin of about a fifth is still to be found
-before the aim holds in every run. On 2 cores the last run's CPU would take about 91 min of wall
-time, and the longest chain, one corner's agree bench, about 21 min.
+The last run is 19 % over the aim of 200 min of CPU, which CI therefore does not meet at this
+revision. The charge-sharing comparator makes each whole-macro run dearer: the convert bench's two
+runs at tt took 1,461 s against 1,311 s with the comparator of commit 9f67226, run side by side on
+this machine (`signoff sim`, two cores each). The other part of the rise is the machine's spread,
+which showed as 181 to 213 min for the same work before (Design notes, N46). No solver setting
+tried saves a fifth of a whole-macro run with every printed figure unchanged (N48), so the aim needs
+a cheaper circuit in those runs. On 2 cores the last run's CPU would take about 120 min of wall
+time, and the longest chain, one corner's agree bench, about 31 min.
 
-The time that each bench's runs took in the CI run at commit dfb5a97 (from the run folders' files,
-all eight cores busy), against the same figures at commit 50b377b:
+The time that each bench's runs took in the CI run at commit 7074a56 (from the run folders' files,
+all eight cores busy), against the same figures at commit dfb5a97:
 
-| Bench | Runs | Sum of run times | Longest run | At 50b377b (sum, longest) | Time-out |
+| Bench | Runs | Sum of run times | Longest run | At dfb5a97 (sum, longest) | Time-out |
 |---|---|---|---|---|---|
-| agree (three whole-macro runs and the block decks a corner) | 4 | 83.2 min | 1,275 s | 83.3 min, 1,288 s | 150 min |
-| model | 20 | 25.3 min | 85 s | 20.2 min, 67 s | 30 min |
-| convert | 2 | 12.8 min | 404 s | 13.9 min, 418 s | 60 min |
-| offset | 44 | 10.8 min | 19 s | 9.5 min, 18 s | 10 min |
-| settle | 4 | 6.3 min | 103 s | 8.4 min, 148 s | 15 min |
-| release | 20 | 5.7 min | 24 s | 8.9 min, 36 s | 5 min |
-| ota_match | 4 | 5.3 min | 86 s | 4.4 min, 72 s | 10 min |
-| power | 1 | 4.5 min | 268 s | 7.0 min, 418 s | 60 min |
-| wake | 4 | 4.1 min | 65 s | 5.5 min, 92 s | 5 min |
-| comparator | 4 | 2.7 min | 42 s | 3.0 min, 49 s | 5 min |
-| stability | 4 | 2.2 min | 38 s | 3.5 min, 59 s | 5 min |
-| string | 44 | 2.1 min | 9 s | 2.0 min, 10 s | 5 min |
-| flow | 1 | 1.7 min | 100 s | 1.7 min, 100 s | 40 min |
-| caps, powerdown, logic | 62 | 1.1 min | 25 s | 0.9 min, 26 s | 5 to 10 min |
+| agree (three whole-macro runs and the block decks a corner) | 4 | 119.6 min | 1,858 s | 83.2 min, 1,275 s | 150 min |
+| convert | 2 | 22.2 min | 676 s | 12.8 min, 404 s | 60 min |
+| model | 20 | 21.7 min | 90 s | 25.3 min, 85 s | 30 min |
+| offset | 44 | 12.7 min | 20 s | 10.8 min, 19 s | 10 min |
+| release | 20 | 9.0 min | 31 s | 5.7 min, 24 s | 5 min |
+| settle | 4 | 8.7 min | 136 s | 6.3 min, 103 s | 15 min |
+| power | 1 | 5.9 min | 356 s | 4.5 min, 268 s | 60 min |
+| wake | 4 | 4.8 min | 77 s | 4.1 min, 65 s | 5 min |
+| ota_match | 4 | 4.6 min | 76 s | 5.3 min, 86 s | 10 min |
+| stability | 4 | 4.5 min | 92 s | 2.2 min, 38 s | 5 min |
+| comparator | 4 | 3.6 min | 58 s | 2.7 min, 42 s | 5 min |
+| string | 44 | 2.0 min | 11 s | 2.1 min, 9 s | 5 min |
+| flow | 1 | 1.7 min | 104 s | 1.7 min, 100 s | 40 min |
+| caps, powerdown, logic | 62 | 1.1 min | 39 s | 1.1 min, 25 s | 5 to 10 min |
 
-Every time-out is at least 1.5 times the longest run here and in the run at 379cad8 (longest agree
-run 1,564 s, model 104 s, convert 530 s). The planted faults took 56 s of wall time, and
+Every time-out is at least 1.5 times the longest run here and in the runs at dfb5a97 and 379cad8
+(longest agree run 1,564 s, model 104 s, convert 530 s at 379cad8). The planted faults took
+172 s of wall time, and
 the comparator's, the OTA's and the string's own sign-offs a few minutes together. The side-by-side
 runs of earlier revisions are in Design notes, N26, N29 and N41.
 

@@ -82,22 +82,22 @@ signoff/comparator.toml, signoff/string_dac.toml) at this revision.
 The table below is written by doc/plots/table.py from the values of the sign-off run that it names.
 
 <!-- TABLE -->
-Every figure is the worst over the corners and samples of its row, from the CI run of 379cad8.
+Every figure is the worst over the corners and samples of its row, from the CI run of 7074a56.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| SNDR at -6 dBFS and 1 kHz, 10 kHz band (model, fixed-seed mismatch from transistor benches) | at least 72 dB | 77.23 | fast_hot sample 2 | model, block figures from transistors (OTA, comparators and string extracted) |
-| SNDR stretch goal (model, fixed-seed mismatch) | at least 78 dB | 77.23 | fast_hot sample 2 | model, block figures from transistors (OTA, comparators and string extracted) |
-| Gain error after the production trim, magnitude, % of full scale (model, fixed-seed mismatch) | at most 0.25 % | 0.05398 | slow_hot sample 1 | model, block figures from transistors (OTA, comparators and string extracted) |
-| Gain error before trim, magnitude, % of full scale, stretch goal (model, fixed-seed mismatch) | at most 1 % | 0.44 | fast_hot sample 2 | model, block figures from transistors (OTA, comparators and string extracted) |
-| Model against transistors, mean of the first 128 codes from reset at 0 and +-50% of full scale, worst difference | at most 1 % FSR | 0.1953 | slow_hot | model against transistors (OTA, comparators and string extracted) |
-| Integrator settling error 250 ns after a full-scale step, worse of the two integrators (extracted OTA) | at most 0.1 % | 0.01518 | slow_hot | transistors, OTA, comparators and string extracted |
-| OTA phase margin as integrator 1 (extracted OTA) | at least 55 deg | 68.31 | fast_hot | transistors, OTA and comparators extracted |
-| OTA phase margin as integrator 2 (extracted OTA) | at least 55 deg | 78.96 | fast_hot | transistors, OTA and comparators extracted |
-| Common-mode feedback loop phase margin, worse of the two integrator configurations | at least 45 deg | 72.42 | fast_hot | transistors, OTA and comparators extracted |
-| Power-down release to bias current within 1% and OTA output common mode within 5 mV (transistors) | at most 6.25 us | 3.374 | fast_hot | transistors, OTA, comparators and string extracted |
-| Active power, supply and reference together (transistors) | at most 600 uW | 417.1 | tt | transistors, OTA, comparators and string extracted |
-| Power-down current, supply and reference together, clock held (transistors) | at most 2 uA | 1.046 | fast_hot | transistors, OTA, comparators and string extracted |
+| SNDR at -6 dBFS and 1 kHz, 10 kHz band (model, fixed-seed mismatch from transistor benches) | at least 72 dB | 76.46 | fast_hot sample 2 | model, block figures from transistors (OTA, comparators and string extracted) |
+| SNDR stretch goal (model, fixed-seed mismatch) | at least 78 dB | 76.46 | fast_hot sample 2 | model, block figures from transistors (OTA, comparators and string extracted) |
+| Gain error after the production trim, magnitude, % of full scale (model, fixed-seed mismatch) | at most 0.25 % | 0.05445 | slow_hot sample 1 | model, block figures from transistors (OTA, comparators and string extracted) |
+| Gain error before trim, magnitude, % of full scale, stretch goal (model, fixed-seed mismatch) | at most 1 % | 0.4395 | fast_hot sample 2 | model, block figures from transistors (OTA, comparators and string extracted) |
+| Model against transistors, mean of the first 128 codes from reset at 0 and +-50% of full scale, worst difference | at most 1 % FSR | 0.1953 | tt | model against transistors (OTA, comparators and string extracted) |
+| Integrator settling error 250 ns after a full-scale step, worse of the two integrators (extracted OTA) | at most 0.1 % | 0.0152 | slow_hot | transistors, OTA, comparators and string extracted |
+| OTA phase margin as integrator 1 (extracted OTA) | at least 55 deg | 67.92 | fast_hot | transistors, OTA and comparators extracted |
+| OTA phase margin as integrator 2 (extracted OTA) | at least 55 deg | 78.38 | fast_hot | transistors, OTA and comparators extracted |
+| Common-mode feedback loop phase margin, worse of the two integrator configurations | at least 45 deg | 72.15 | fast_hot | transistors, OTA and comparators extracted |
+| Power-down release to bias current within 1% and OTA output common mode within 5 mV (transistors) | at most 6.25 us | 3.364 | fast_hot | transistors, OTA, comparators and string extracted |
+| Active power, supply and reference together (transistors) | at most 600 uW | 418.8 | tt | transistors, OTA, comparators and string extracted |
+| Power-down current, supply and reference together, clock held (transistors) | at most 2 uA | 1.203 | fast_hot | transistors, OTA, comparators and string extracted |
 | Whole circuit from reset, mean of the first 128 codes against DC inputs of 0 and +-50% of full scale, worst magnitude (transistors) | at most 1 % FSR | 0.1953 | tt | transistors, OTA, comparators and string extracted |
 | Whole circuit from power-down release through its wake sequence, mean of the first 128 valid codes at the trim points of +-80% of full scale (transistors) | at most 1 % FSR | 0.2344 | tt vin_frac=-0.8 | transistors, OTA, comparators and string extracted |
 | Self-checking RTL testbench around the model of the analog core, failed checks | at most 0 | 0 | tt | RTL (Icarus) |
@@ -109,20 +109,20 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | Worst +-t/2 level against t/2 over all 16 trim codes, ppm of full scale (extracted string) | at most 100 ppm | 11.29 | slow_hot | string extracted |
 | Largest DAC tap time constant with its switch and Cdac1 load (extracted string) | at most 10 ns | 8.817 | slow_hot | string extracted |
 | Power-down cut switches of the string in total (extracted string) | at most 20 ohm | 17.47 | slow_cold | string extracted |
-| Comparator decision after LATCH rises, 1 mV overdrive, worse sign (extracted comparator) | at most 20 ns | 7.557 | slow_cold | comparator extracted |
-| Peak kickback on a signal input through 5 kOhm and 0.3 pF (extracted comparator) | at most 5 mV | 3.594 | fast_hot | comparator extracted |
+| Comparator decision after LATCH rises, 1 mV overdrive, worse sign (extracted comparator) | at most 20 ns | 9.537 | slow_cold | comparator extracted |
+| Peak kickback on a signal input through 5 kOhm and 0.3 pF (extracted comparator) | at most 5 mV | 4.065 | fast_hot | comparator extracted |
 | Smallest Vds - Vdsat over the OTA devices meant to be saturated, both integrator set-ups (extracted OTA, each margin from a copy of the device at its schematic size driven by the node voltages) | at least 50 mV | 166.5 | slow_cold | transistors, OTA and comparators extracted |
 | OTA tail current at the operating point of the loop fixture, 20 uA by design; a dead point reads zero (extracted OTA, from a copy of the tail device driven by its node voltages) | 15 to 25 uA | 18.57 | slow_cold | transistors, OTA and comparators extracted |
 | Integrator 1 step from reset for a full-scale input, -500 mV within 2 %, before the settling figure counts (extracted OTA) | -510 to -490 mV | -501.8 | fast_hot | transistors, OTA, comparators and string extracted |
 | Integrator 2 step from reset for a full-scale input, -250 mV within 2 %, before the settling figure counts (extracted OTA) | -255 to -245 mV | -249.1 | slow_cold | transistors, OTA, comparators and string extracted |
-| Integrator 1 state left by reset, magnitude, at the end of the first slot after RST opens (extracted OTA) | at most 1 mV | 0.003321 | slow_cold | transistors, OTA, comparators and string extracted |
-| Integrator 2 state left by reset, magnitude, at the end of the first slot after RST opens (extracted OTA) | at most 1 mV | 0.03173 | fast_hot | transistors, OTA, comparators and string extracted |
+| Integrator 1 state left by reset, magnitude, at the end of the first slot after RST opens (extracted OTA) | at most 1 mV | 0.00332 | slow_cold | transistors, OTA, comparators and string extracted |
+| Integrator 2 state left by reset, magnitude, at the end of the first slot after RST opens (extracted OTA) | at most 1 mV | 0.03171 | fast_hot | transistors, OTA, comparators and string extracted |
 | Integrator 1 state after its first phase from reset, full-scale input, -500 mV within 1 % (extracted OTA) | -505 to -495 mV | -501.8 | fast_hot | transistors, OTA, comparators and string extracted |
 | Integrator 2 state after its first phase from reset, full-scale input, -250 mV within 1 % (extracted OTA) | -252.5 to -247.5 mV | -250.5 | fast_hot | transistors, OTA, comparators and string extracted |
-| Integrator 1 state left by reset, magnitude, in every mismatch sample, OTA offset included (extracted OTA) | at most 1 mV | 0.04521 | tt sample 4 | transistors, OTA, comparators and string extracted |
-| Integrator 2 state left by reset, magnitude, in every mismatch sample, OTA offset included (extracted OTA) | at most 1 mV | 0.2705 | tt sample 5 | transistors, OTA, comparators and string extracted |
-| Offset of a comparator whose thresholds are set 20 mV apart through 5 kOhm with no capacitance, read by the binary search: kickback on the threshold pins shrinks it (extracted comparator) | 19.5 to 20.5 mV | 19.22 | fast_hot | comparator extracted |
-| Comparator offset sigma, each of the four comparators (20 samples) | at most 10 mV | 8.539 | slow_hot, sigma of 20 samples | comparator extracted |
+| Integrator 1 state left by reset, magnitude, in every mismatch sample, OTA offset included (extracted OTA) | at most 1 mV | 0.0451 | tt sample 4 | transistors, OTA, comparators and string extracted |
+| Integrator 2 state left by reset, magnitude, in every mismatch sample, OTA offset included (extracted OTA) | at most 1 mV | 0.2703 | tt sample 5 | transistors, OTA, comparators and string extracted |
+| Offset of a comparator whose thresholds are set 20 mV apart through 5 kOhm with no capacitance, read by the binary search: kickback on the threshold pins shrinks it (extracted comparator) | 19.5 to 20.5 mV | 20.41 | fast_hot | comparator extracted |
+| Comparator offset sigma, each of the four comparators (20 samples) | at most 10 mV | 7.443 | slow_hot, sigma of 20 samples | comparator extracted |
 | Cin1/Cdac1 (p side) against the drawn 15/16, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 667 ppm | 218.2 | fast_hot, sigma of 30 samples | schematic |
 | Cin1/Cdac1 (n side) against the drawn 15/16, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 667 ppm | 294.7 | fast_hot, sigma of 30 samples | schematic |
 | Cin1/Cf1 (p side) against the drawn 1/2, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 210.2 | fast_hot, sigma of 30 samples | schematic |
@@ -132,16 +132,13 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | String level sigma, each of +-t and +-t/2 at every trim code (20 samples) | at most 100 ppm | 45.88 | slow_cold, sigma of 20 samples | string extracted |
 | String +t/2 against t/2 sigma at every trim code (20 samples) | at most 100 ppm | 50.56 | slow_cold, sigma of 20 samples | string extracted |
 | Parts that the production trim procedure rejects, on the model with fixed-seed mismatch from the block benches: a good part must pass | at most 0 | 0 | tt sample 1 | model, block figures from transistors (OTA, comparators and string extracted) |
-| Integrator 2 step from reset for a full-scale input on the extracted OTA against the same run on the OTA's schematic, relative difference (extracted and schematic OTA, comparators and string extracted, the rest schematic) | at most 0.5 % | 0.411 | fast_hot | transistors, OTA, comparators and string extracted |
+| Integrator 2 step from reset for a full-scale input on the extracted OTA against the same run on the OTA's schematic, relative difference (extracted and schematic OTA, comparators and string extracted, the rest schematic) | at most 0.5 % | 0.4122 | fast_hot | transistors, OTA, comparators and string extracted |
 | Worst setup or hold slack of the routed control logic, slow corner at -40 C (ss_n40C_1v60), 5% derate | at least 0 ns | 0.2925 | ss_n40C_1v60 Liberty | routed netlist (OpenROAD) |
 <!-- END TABLE -->
 
-One row is not met and stands in the pending list. The 20 mV threshold step reads 19.22 mV at
-fast_hot on the extracted comparator and 19.66 to 20.09 mV at the other corners (CI run of
-379cad8), with the signal inputs 15 mV under VMID. The threshold pair's weight follows the signal's common mode by about
-0.16 mV per mV, on the schematic as on the drawn cell, so the step reads about 15.7 mV with the
-signal 15 mV over VMID (scratch copy of the offset bench at tt, extracted comparator, design notes
-N27, N28, N44, N45).
+Every row is met, and the pending list is empty. The 20 mV threshold step reads 19.97 to 20.41 mV
+on the extracted comparator with the signal inputs 15 mV under VMID (CI run of 7074a56), and
+20.03 to 20.34 mV with them 15 mV over VMID (scratch copy of the offset bench, design notes N47).
 
 ## Plots
 

@@ -844,6 +844,10 @@ Runs marked scratch change the extracted netlist by hand in a copy of the bench'
 | comparator offsets 1 to 4 at tt, nominal | 0.03 mV | -0.72 mV | the remaining asymmetry of the held threshold nodes, above |
 | comparator_offset_1 to _4 at tt, 20 samples | 4.09, 7.45, 6.54, 6.15 mV | 7.22, 5.48, 5.18, 7.22 mV | sampling: the two netlists draw their devices in another order (N43) |
 
+- Cost: the convert bench's two whole-macro runs at tt took 747 and 714 s against 680 and 631 s with
+  the comparator of commit 9f67226, run side by side (`signoff sim -j 2` each), 11 % more. The
+  +0.8 run's mean moved by one code (3.6094 against 3.6016). The CI run at commit 7074a56 took
+  238.9 min of CPU against the aim of 200 min, with the agree bench at 119.6 min.
 - Still open: held signal nodes given the threshold nodes' wiring, and a crossing that leaves the
   threshold nodes matched to 0.01 fF, would bring both parts of the step to zero on their own.
 
