@@ -222,21 +222,21 @@ drop hold_thn [expr {-$lane_gate}] $cross(hold_thn) metal2
 # xthp's drain (db) crosses right on metal3, xthn's (da) left on metal3 above it. Each rises on
 # metal2 to the upper crossing and each lane starts at the lower one, so that both drains lie alike
 # over their own device and the gates beside them.
-set low [expr {$lower_row + 0.6}]
-set high [expr {$lower_row + 1.3}]
+set cross(db) [expr {$lower_row + 0.6}]
+set cross(da) [expr {$lower_row + 1.3}]
 foreach side {-1 1} {
     via1 [expr {$side * $inner}] $lower_row
-    wire metal2 [expr {$side * $inner}] $lower_row [expr {$side * $inner}] $high 0.07
+    wire metal2 [expr {$side * $inner}] $lower_row [expr {$side * $inner}] $cross(da) 0.07
 }
-via2 [expr {-$inner}] $low
-rect metal3 [expr {-$inner}] [expr {$low - 0.19}] $lane_drain [expr {$low + 0.19}]
-via2 $lane_drain $low
-drop db $lane_drain $low metal2
-via2 $inner $high
-rect metal3 [expr {-$lane_drain}] [expr {$high - 0.19}] $inner [expr {$high + 0.19}]
-via2 [expr {-$lane_drain}] $high
-wire metal2 [expr {-$lane_drain}] $low [expr {-$lane_drain}] $high 0.07
-drop da [expr {-$lane_drain}] $high metal2
+via2 [expr {-$inner}] $cross(db)
+rect metal3 [expr {-$inner}] [expr {$cross(db) - 0.19}] $lane_drain [expr {$cross(db) + 0.19}]
+via2 $lane_drain $cross(db)
+drop db $lane_drain $cross(db) metal2
+via2 $inner $cross(da)
+rect metal3 [expr {-$lane_drain}] [expr {$cross(da) - 0.19}] $inner [expr {$cross(da) + 0.19}]
+via2 [expr {-$lane_drain}] $cross(da)
+wire metal2 [expr {-$lane_drain}] $cross(db) [expr {-$lane_drain}] $cross(da) 0.07
+drop da [expr {-$lane_drain}] $cross(da) metal2
 
 foreach side {-1 1} {
     set x [expr {$side * $dummy}]
