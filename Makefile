@@ -47,11 +47,13 @@ layout: build/gds/ota.gds build/gds/comparator.gds build/gds/string_dac.gds buil
 
 build/gds/ota.gds: layout/ota.tcl layout/common.tcl
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl > build/gds/ota.log 2>&1 || (tail -20 build/gds/ota.log; exit 1)
 	test -s $@
 
 build/gds/comparator.gds: layout/comparator.tcl layout/common.tcl
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl > build/gds/comparator.log 2>&1 || (tail -20 build/gds/comparator.log; exit 1)
 	test -s $@
 
