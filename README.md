@@ -129,9 +129,10 @@ met).
 - Each comparator joins its side's held signal and threshold gates while SAMPLE is low, and its tail
   turns on from a delay pair of its own once they have shared their charge, so the decision is on
   the sum of each side's inputs whatever their common mode. The threshold step on the extracted
-  comparator reads 19.97 to 20.41 mV with the signal 15 mV under VMID and 20.03 to 20.34 mV with it
-  15 mV over VMID (`signoff sim`, by hand for the second), against 19.22 to 20.09 mV and 14.8 to
-  16.1 mV before, and the row leaves the pending list. The drawn cell grew from 2,517 to 3,355 um2
+  comparator reads 19.97 to 20.41 mV with the signal 15 mV under VMID (CI run of 7074a56) and 20.03
+  to 20.34 mV with it 15 mV over VMID (scratch copy of the offset bench, `signoff sim` netlists of
+  the same revision), against 19.22 to 20.09 mV (CI run of 379cad8) and 14.8 to 16.1 mV (scratch,
+  N44) before, and the row leaves the pending list. The drawn cell grew from 2,517 to 3,355 um2
   (Design notes, N45, N47).
 - The rises in the string's and the comparators' mismatch sigmas on the extracted blocks come from
   sampling: over 60 samples the extracted and schematic netlists read alike (N42, N43).
@@ -223,8 +224,8 @@ are mirrored in pairs above the PMOS row. Because the sharing halves the signal 
 uneven kick weighs twice as much as in a plain StrongARM, so the held threshold nodes' crossing and
 the latch nodes' lines are drawn to keep every mirrored pair of couplings within a few hundredths
 of a femtofarad (Design notes, N47). The cell's own row, the decision time on its extracted netlist,
-reads 4.7 to 9.5 ns against 20 ns (`signoff run signoff/comparator.toml` at this revision, worst
-at slow_cold).
+reads 4.7 to 9.5 ns against 20 ns (`signoff run signoff/comparator.toml` in the CI run of 7074a56,
+extracted, worst at slow_cold).
 
 ### String DAC
 
