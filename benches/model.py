@@ -20,6 +20,9 @@ AMPLITUDE_V = 0.5  # -6 dBFS
 SETTLE_SAMPLES = 1024
 LONG_CODES = 65536
 NOISE_SEED_BASE = 7000
+REPEAT_SEED_BASE = 9000
+REPEATS = 200
+PRIOR_SAMPLES = 200  # a part may convert up to 199 samples between READY and its trim
 
 
 def long_gain_error_pct(modulator, code):
@@ -35,10 +38,31 @@ def spectrum_codes(modulator, code):
     return modulator.run(AMPLITUDE_V * np.sin(phase))[SETTLE_SAMPLES:]
 
 
+def repeated_trims(blocks, seed):
+    """Repeated trims of one part, each with its own noise, from the state that a random DC input converted
+    for a random number of samples leaves: the count of rejections and the spans read."""
+    rng = np.random.default_rng([REPEAT_SEED_BASE, seed])
+    rejected, spans = 0, []
+    for repeat in range(REPEATS):
+        part = procedure.ModelPart(houla.Modulator(blocks, seed=[REPEAT_SEED_BASE, seed, repeat]))
+        count = int(rng.integers(PRIOR_SAMPLES))
+        fraction = rng.uniform(-procedure.TRIM_INPUT, procedure.TRIM_INPUT)
+        if count:
+            part.convert(fraction, count)
+        result = procedure.trim(part)
+        spans.append(result.span_pct)
+        if not result.accepted:
+            rejected += 1
+            print(f"model: repeat {repeat} after {count} samples at {fraction:+.3f}: {result.reason}",
+                  file=sys.stderr)
+    return rejected, np.array(spans)
+
+
 def evaluate(blocks, seed):
     """Trim the part, then its figures: SNDR at the trimmed code and the gain error before and after."""
     part = procedure.ModelPart(houla.Modulator(blocks, seed=NOISE_SEED_BASE + seed))
     result = procedure.trim(part)
+    repeats_rejected, spans = repeated_trims(blocks, seed)
     modulator = houla.Modulator(blocks, seed=NOISE_SEED_BASE + 1000 + seed)
     codes = spectrum_codes(modulator, result.code)
     return {
@@ -46,8 +70,9 @@ def evaluate(blocks, seed):
         "gain_error_untrimmed_pct": abs(long_gain_error_pct(modulator, houla.UNTRIMMED_CODE)),
         "gain_error_trimmed_pct": abs(long_gain_error_pct(modulator, result.code)),
         "trim_code": result.code,
-        "trim_rejected": 0 if result.accepted else 1,
+        "trim_rejected": (0 if result.accepted else 1) + repeats_rejected,
         "trim_span_pct": result.span_pct,
+        "trim_repeat_span_sigma_pct": spans.std(),
         "trim_read_untrimmed_pct": result.error_untrimmed_pct,
         "trim_read_trimmed_pct": result.error_trimmed_pct,
         "noise_inband_v2": houla.sampled_noise_v2(modulator.blocks) / houla.OSR,
