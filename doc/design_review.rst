@@ -367,3 +367,8 @@ the row stands in ``signoff/pending`` and the table says so.
        whole-macro run move its 128-code means by one code (N48). A cheaper circuit in the
        whole-macro runs of the agree and convert benches (141.8 min) is still to be found.
      - The CPU line that ``.ci/run`` prints, recorded in the README's run-time table.
+   * - D7
+     - The trim rejected good parts as "trim span" after converting first (2 of 1,000 at tt).
+     - minor
+     - Span read from triangle-weighted means (N49).
+     - Project row trim_rejects, 200 trims a sample from converted states.

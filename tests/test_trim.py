@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,6 +51,21 @@ def test_gain_estimate_known_answer(own):
 
 def test_estimate_waits_before_it_averages():
     assert procedure.WAIT_SAMPLES == 64 and procedure.AVERAGE_CODES == 1024
+
+
+def test_triangle_mean_known_answers():
+    # weights 1 2 3 3 2 1 over 12
+    assert procedure.triangle_mean([1, 0, 0, 0, 0, 0]) == pytest.approx(1 / 12)
+    assert procedure.triangle_mean([0, 0, 1, 0, 0, 0]) == pytest.approx(3 / 12)
+    assert procedure.triangle_mean([0, 0, 0, 0, 0, -1]) == pytest.approx(-1 / 12)
+    assert procedure.triangle_mean([0.5] * 1024) == pytest.approx(0.5)
+    assert procedure.triangle_mean(np.arange(1024)) == pytest.approx(511.5)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [0.5, float("nan"), 0.5], [[0.5, 0.5], [0.5, 0.5]]])
+def test_triangle_mean_refuses_a_garbled_record(values):
+    with pytest.raises(ValueError):
+        procedure.triangle_mean(values)
 
 
 class ShortPart(procedure.ModelPart):
@@ -103,6 +119,22 @@ def test_good_part_outside_the_trim_range_is_rejected(own):
     assert "trimmed gain error" in result.reason
 
 
+def test_span_does_not_depend_on_the_state_before_the_trim():
+    # plain means of 1024 codes scatter the span by about 0.03 % over these starting states
+    rng = np.random.default_rng(21)
+    spans = []
+    for repeat in range(60):
+        converted = part(0.3, seed=100 + repeat)
+        count = int(rng.integers(200))
+        if count:
+            converted.convert(rng.uniform(-procedure.TRIM_INPUT, procedure.TRIM_INPUT), count)
+        result = procedure.trim(converted)
+        assert result.accepted, result.reason
+        spans.append(result.span_pct)
+    assert np.std(spans) < 0.005
+    assert np.max(np.abs(np.array(spans) - procedure.SPAN_PCT)) < 0.02
+
+
 # STUCK PINS
 @pytest.mark.parametrize("pin", range(4))
 @pytest.mark.parametrize("level", [0, 1])
@@ -110,7 +142,7 @@ def test_stuck_pin_is_rejected(pin, level):
     result = procedure.trim(part(-0.5, stuck=(pin, level)))
     assert not result.accepted
     assert "span" in result.reason
-    assert result.span_pct == pytest.approx(procedure.SPAN_PCT - 0.2 * 2 ** pin, abs=0.08)
+    assert result.span_pct == pytest.approx(procedure.SPAN_PCT - 0.2 * 2 ** pin, abs=0.02)
 
 
 def test_stuck_pin_case_of_the_second_review():

@@ -42,15 +42,27 @@ class ModelPart:
         return self.modulator.run(np.full(count, fraction * FULL_SCALE_V))
 
 
-def gain_error_pct(part, code, average=AVERAGE_CODES):
-    """Gain error at a trim code from the means of `average` codes at +80 % and -80 % of full scale."""
+def triangle_mean(values):
+    """Mean under a triangular window, weight min(n + 1, count - n) for value n."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a triangle mean needs at least two finite values")
+    ramp = np.arange(1, len(values) + 1)
+    weights = np.minimum(ramp, ramp[::-1])
+    return float(weights @ values / weights.sum())
+
+
+def gain_error_pct(part, code, average=AVERAGE_CODES, triangle=False):
+    """Gain error at a trim code from `average` codes at +80 % and -80 % of full scale, each a plain mean or
+    a triangle mean."""
     part.set_trim(code)
     means = []
     for fraction in (TRIM_INPUT, -TRIM_INPUT):
         codes = part.convert(fraction, WAIT_SAMPLES + average)
         if len(codes) != WAIT_SAMPLES + average:
             raise ValueError(f"{len(codes)} codes returned, {WAIT_SAMPLES + average} asked for")
-        means.append(houla.levels_of(codes[WAIT_SAMPLES:]).mean())
+        levels = houla.levels_of(codes[WAIT_SAMPLES:])
+        means.append(triangle_mean(levels) if triangle else levels.mean())
     return 100 * ((means[0] - means[1]) / (2 * TRIM_INPUT) - 1)
 
 
@@ -64,8 +76,10 @@ def trim(part):
     # TRIM PINS
     # A stuck pin shortens the span between codes 0 and 15 by 0.2 %, 0.4 %, 0.8 % or 1.6 %. The span is
     # taken relative to the mean gain of the two codes, so that the part's own error does not scale it.
-    low = 1 + gain_error_pct(part, 0) / 100
-    high = 1 + gain_error_pct(part, houla.TRIM_CODES - 1) / 100
+    # A plain mean carries the change of the first integrator's state across its window, which makes the
+    # span scatter by 0.03 % from one starting state to the next. A triangle mean cancels that term.
+    low = 1 + gain_error_pct(part, 0, triangle=True) / 100
+    high = 1 + gain_error_pct(part, houla.TRIM_CODES - 1, triangle=True) / 100
     span = 100 * (high - low) / ((high + low) / 2)
 
     # GAIN

@@ -153,7 +153,10 @@ and Cdac1 and the OTA's noise are added as seeded Gaussian samples. The OTA part
 
 The model bench then runs the production trim (trim/procedure.py, doc/trim_procedure.md) on the
 model, a 65,536-point spectrum at the trimmed code, and long gain estimates at codes 8 and the
-trimmed code. The agree bench runs the model with its corner's nominal block figures, without noise,
+trimmed code. It trims each part 200 times more, each time with its own noise and after a DC input
+within +-80 % of full scale converted for 0 to 199 samples, because a part on a tester may have
+converted before its trim. The trim's span check reads triangle-weighted means, whose scatter from
+one starting state to the next is 0.0013 to 0.0014 % at tt (`signoff sim`), against the 0.1 % window. The agree bench runs the model with its corner's nominal block figures, without noise,
 against its three whole-macro runs. The ideal loop gives 84.7 dB SQNR at -6 dBFS against 84.5 dB
 from pydsm's simulateDSM on the same NTF (tests/test_model.py).
 

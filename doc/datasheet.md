@@ -57,8 +57,11 @@ the macro then draws only leakage.
 
 Code k of TRIM[3:0] scales the gain by 1 + g_k, with g_k = -1.5 % + 0.2 % k. The production
 procedure (see Gain trim procedure) checks the trim pins by the 3.0 % span between
-codes 0 and 15, estimates the gain at code 8 from 1024-code means at +-80 % of full scale after 64
-settling samples, picks the nearest code, and rejects a part whose remeasured error exceeds 0.25 %.
+codes 0 and 15, read from triangle-weighted 1024-code means, estimates the gain at code 8 from plain
+1024-code means at +-80 % of full scale after 64 settling samples, picks the nearest code, and
+rejects a part whose remeasured error exceeds 0.25 %. On the model the span of a good part reads
+within 0.006 % of 3.0 % whatever the part converted before its trim, and the smallest stuck pin
+takes 0.2 % off it (model bench at tt and runs outside CI, Gain trim procedure).
 
 ## Layout
 

@@ -878,3 +878,24 @@ string).
   near-tie decision somewhere in 128 codes, so no solver setting tried saves a fifth with every
   printed figure unchanged. A lasting cut needs a cheaper circuit in the whole-macro runs. The
   agree bench at slow_hot and fast_hot and `signoff sim` with a changed deck were not run.
+
+## N49. Good parts rejected by the trim's span check
+- Seen: with each mismatch sample also trimmed 200 times from converted states (a DC input drawn
+  within +-80 % of full scale, converted for 0 to 199 samples, a noise seed per trim), the procedure
+  of commit 814fa62 rejected 2 of the 1,000 repeated trims at tt as "trim span" (3.103 % at samples 3
+  and 5), run by the model bench's functions on the block figures of `signoff sim` at tt. On nominal
+  blocks at 85 C with own errors over +-0.5 % and 7.4 mV comparator offsets it rejected 2 of 2,000
+  parts (3.100 and 3.109 %), and the spans read 2.906 to 3.109 % with 0.030 % sigma (model, run
+  outside CI). From reset, as every bench and test trimmed before, the state is always the same and
+  the scatter smallest, so one trim per sample could not show it.
+- Cause: the span came from four plain 1024-code means. Each carries the change of the first
+  integrator's state across its window (up to 0.05 % of full scale in one mean, ideal loop), so the
+  span scattered by 0.03 %, and the 0.1 % window lay only three sigma away. The window can't widen,
+  because TRIM[0] stuck takes only 0.2 % off.
+- Fix: the span check weights the same 1024 codes by a triangle, which cancels the state term to
+  first order. The gain measurement at code 8 and the remeasurement keep the plain mean of the
+  specification, and the records are the same, so every code chosen and every other model figure at
+  tt is unchanged to the printed digits.
+- Result: at tt the spans read 2.9953 to 3.0056 % (0.0013 to 0.0014 % sigma) and no trim of 1,005
+  rejected a good part (`signoff sim`). On the nominal blocks above, 0 of 2,000 with 0.0009 % sigma,
+  and TRIM[0] stuck low or high reads 2.795 to 2.805 % (300 trims each, run outside CI).

@@ -13,8 +13,8 @@ same steps on the behavioural model.
 |---|---|
 | Supply, reference, bias, clock | as in normal operation, 10.24 MHz clock |
 | Input | DC, differential, +0.8 V and -0.8 V (80 % of full scale), 0.9 V common mode, 1 kOhm source |
-| Part state | powered up, READY high before the first measurement |
-| Estimator | mean of 1024 output codes, each code read as a level (code - 2) / 2 |
+| Part state | powered up, READY high before the first measurement, whatever it converted before |
+| Estimator | mean of 1024 output codes, each code read as a level (code - 2) / 2, triangle-weighted for the span check |
 
 ## Gain measurement at one code
 
@@ -28,12 +28,36 @@ The 64 discarded codes let the loop forget the previous input. On the model (nom
 60 noise seeds, run once outside CI) the mean without them reads the gain 0.095 % low. With them it
 reads 0.015 % low, with a scatter of 0.018 % (one sigma) from seed to seed.
 
+## Span estimate
+
+The span check takes the same records at codes 0 and 15, but weights the 1024 levels of each by a
+triangle, w_n = min(n + 1, 1024 - n) for n = 0 to 1023, and divides by the sum of the weights
+(262,656). A plain mean of a second-order loop's codes carries the change of the first integrator's
+state across its window. In the ideal loop without noise this moved single 1024-code means at +-80 %
+of full scale by up to 0.05 % of full scale (0.024 % sigma over 4,000 means from converted states,
+run once outside CI), so a span from four plain means scatters by about 0.03 % with the state that
+the part was left in. The triangle is two running means in cascade, which cancel that term to first
+order, so what remains falls with the square of the window's length.
+
+We trimmed good parts and parts with TRIM[0] stuck after each had converted a DC input drawn within
++-80 % of full scale for 0 to 199 samples, each trim with its own noise:
+
+| Parts | Trims | Span read | Scatter (one sigma) | Run |
+|---|---|---|---|---|
+| the five mismatch samples at tt | 200 each | 2.9953 to 3.0056 % | 0.0013 to 0.0014 % | model bench at tt (`signoff sim`), the range read from its trims run again by hand on its block figures |
+| nominal blocks at 85 C, own errors spread over +-0.5 %, comparator offsets of 7.4 mV sigma | 2,000 | 2.9972 to 3.0028 % | 0.0009 % | model, run once outside CI |
+| nominal blocks at 85 C, own errors over +-0.5 %, TRIM[0] stuck low | 300 | 2.8006 to 2.8053 % | 0.0009 % | model, run once outside CI |
+| the same, TRIM[0] stuck high | 300 | 2.7949 to 2.7995 % | 0.0009 % | model, run once outside CI |
+
+A good part therefore lies at least 70 sigma inside the 0.1 % window, and a part with TRIM[0] stuck
+over 100 sigma outside it. No good part was rejected in these runs.
+
 ## Steps
 
-1. **Trim pins.** Measure the gain at codes 0 and 15. Their difference, divided by their mean gain,
-   must be 3.0 % within 0.1 %. Otherwise reject the part as "trim span". A pin stuck high or low
-   shortens the span by 0.2 %, 0.4 %, 0.8 % or 1.6 % (TRIM[0] to TRIM[3]), so every stuck pin fails
-   here.
+1. **Trim pins.** Measure the gain at codes 0 and 15 with triangle-weighted means (Span estimate).
+   Their difference, divided by their mean gain, must be 3.0 % within 0.1 %. Otherwise reject the
+   part as "trim span". A pin stuck high or low shortens the span by 0.2 %, 0.4 %, 0.8 % or 1.6 %
+   (TRIM[0] to TRIM[3]), so every stuck pin fails here.
 2. **Gain error.** Measure the gain error at code 8 and remove code 8's own +0.1 % to get the part's
    own error.
 3. **Code.** Pick the code whose step best cancels the own error: the k that minimizes
@@ -56,8 +80,16 @@ The span check rejects it in step 1, and step 4 would reject it anyway.
 ## Tests
 
 The procedure's tests (tests/test_trim.py) run it on the model with the kT/C noise of 85 C. They
-cover every trim pin stuck high and stuck low, the TRIM[3] case above, good parts with own errors
+check the triangle mean against known answers and refuse a short, empty or non-finite record. They
+cover every trim pin stuck high and stuck low, whose span must read within 0.02 % of its
+3.0 % less the pin's step, the TRIM[3] case above, good parts with own errors
 from -1.0 % to +1.2 % (which must pass), and good parts at -2.0 % and +2.3 % (which must be rejected).
 Parts 0.05 % below a tie between two codes must get the code of their own error, which fails if code
 8's +0.1 % is left in the reading. Near the ends of the reach, parts at +1.70 % and -1.65 % must pass
-and parts at +1.85 % and -1.80 % must be rejected.
+and parts at +1.85 % and -1.80 % must be rejected. A good part trimmed 60 times, each after a random
+DC input converted for 0 to 199 samples, must pass every time with a span scatter under 0.005 % and
+every span within 0.02 % of 3.0 %.
+
+The model bench trims each mismatch sample at each corner once from reset and 200 more times from
+such converted states, and the project row trim_rejects counts the trims that reject a good part,
+against a limit of zero.
