@@ -360,7 +360,8 @@ the row stands in ``signoff/pending`` and the table says so.
      - CI took 201.5, 212.6 and 181.2 min of CPU in three runs on 8 cores, against the aim of
        200 min, the last two with the same figures, because runs of one deck on this machine differ
        by up to a quarter. With the charge-sharing comparator it took 238.9 min, and each
-       whole-macro run about 11 % more than before in a side-by-side run (N47).
+       whole-macro run about 11 % more than before in a side-by-side run (N47), then 323.8 min
+       with the same circuit and decks.
      - serious
      - Not fixed. KLU in the settle fixture, wake and stability benches and a 2 ns ceiling in the
        power bench saved 5.7 min with the same figures (N46). Solver settings that save a fifth of a

@@ -55,7 +55,7 @@ CLK, PD, TRIM[3:0] --> [ ctrl.sv: /8 phases on both edges, wake, encoder, DAC se
 ## Results
 
 Every figure is the worst over every corner and mismatch sample that its row names, with that
-corner, from the CI run of `.ci/run` on a clean clone at commit 7074a56 on an 8-core machine
+corner, from the CI run of `.ci/run` on a clean clone at commit 5f7ab7c on an 8-core machine
 (`signoff run signoff/houla.toml`, whose last line was "SIGNOFF PASS houla": 127 of 127 rows met,
 and 3 of 3 planted faults caught). The pending list is empty. The OTA, the comparators
 and the string are simulated as their extracted layouts (capacitance only) wherever they appear, and
@@ -103,7 +103,7 @@ mismatch rows among them.
 | comparator_decide (project) | 9.54 ns (slow_cold) | extracted comparator | 20 ns | 10.5 ns |
 | comparator_kickback (project) | 4.06 mV (fast_hot) | extracted comparator | 5 mV | 0.94 mV |
 | comparator_threshold_step (project), signal inputs 15 mV under VMID | 20.41 mV (fast_hot), 19.97 to 20.41 mV over the corners | extracted comparator | 20 mV within 0.5 mV | 0.09 mV |
-| trim_rejects (project), good parts rejected by the trim | 0 of 20 | model | 0 | |
+| trim_rejects (project), trims that reject a good part | 0 of 4,020 (every corner) | model | 0 | |
 
 The planted faults were each caught in that run: the Miller capacitors at a tenth turn pm_int1 to
 22.6 deg (fast_hot), overlapping phases give 23,151 failed checks in the logic bench, and a +t/2
@@ -121,25 +121,17 @@ met).
 
 ## Changes in this revision
 
-- The string's main strips are 12 um long instead of 20 um, so a unit is 150.7 ohm and the tap time
-  constant on the extracted string reads 8.82 ns at slow_hot against 10 ns (CI run of 379cad8),
-  against 11.69 ns in the CI run of 17e8c76. The string takes 103.6 uA of reference current at tt,
-  and the active power rose from 378.3 to 417.1 uW (power bench, extracted blocks, same two runs).
-  The drawn string is 142,051 um2 instead of 166,594 um2 (Design notes, N42).
-- Each comparator joins its side's held signal and threshold gates while SAMPLE is low, and its tail
-  turns on from a delay pair of its own once they have shared their charge, so the decision is on
-  the sum of each side's inputs whatever their common mode. The threshold step on the extracted
-  comparator reads 19.97 to 20.41 mV with the signal 15 mV under VMID (CI run of 7074a56) and 20.03
-  to 20.34 mV with it 15 mV over VMID (scratch copy of the offset bench, `signoff sim` netlists of
-  the same revision), against 19.22 to 20.09 mV (CI run of 379cad8) and 14.8 to 16.1 mV (scratch,
-  N44) before, and the row leaves the pending list. The drawn cell grew from 2,517 to 3,355 um2
-  (Design notes, N45, N47).
-- The rises in the string's and the comparators' mismatch sigmas on the extracted blocks come from
-  sampling: over 60 samples the extracted and schematic netlists read alike (N42, N43).
-- The settle fixture and the wake and stability benches use KLU, and the power bench a 2 ns step
-  ceiling, with the same figures, to save CI time (N46).
-- CI took 238.9 min of CPU on 8 cores against the aim of 200 min (CI run of 7074a56), partly because
-  each whole-macro run with the charge-sharing comparator costs about 11 % more (Run time, below).
+- The trim's span check reads its four gains from triangle-weighted means of the same 1024 codes,
+  in place of plain means. A plain mean carries the change of the first integrator's state across
+  its window, so a part that had converted before its trim could read a span outside 3.0 +-0.1 %
+  and be rejected with good pins. The gain at code 8 and the remeasurement keep the plain mean, and
+  every row's worst figure is as in the CI run of 7074a56 (Design notes, N49).
+- The model bench trims each part 200 times more from converted states, and the project row
+  trim_rejects counts every trim that rejects a good part. In the CI run of 5f7ab7c none of 4,020
+  did, and the spans read 2.9922 to 3.0062 % with 0.0012 to 0.0016 % sigma for each part (the range
+  from its trims run again by hand on that run's block figures).
+- CI took 323.8 min of CPU on 8 cores against the aim of 200 min (CI run of 5f7ab7c), of which the
+  repeated trims take about 1 min (Run time, below).
 
 ## Model and trim
 
@@ -156,7 +148,8 @@ model, a 65,536-point spectrum at the trimmed code, and long gain estimates at c
 trimmed code. It trims each part 200 times more, each time with its own noise and after a DC input
 within +-80 % of full scale converted for 0 to 199 samples, because a part on a tester may have
 converted before its trim. The trim's span check reads triangle-weighted means, whose scatter from
-one starting state to the next is 0.0013 to 0.0014 % at tt (`signoff sim`), against the 0.1 % window. The agree bench runs the model with its corner's nominal block figures, without noise,
+one starting state to the next is 0.0012 to 0.0016 % for each part (CI run of 5f7ab7c), against the
+0.1 % window. The agree bench runs the model with its corner's nominal block figures, without noise,
 against its three whole-macro runs. The ideal loop gives 84.7 dB SQNR at -6 dBFS against 84.5 dB
 from pydsm's simulateDSM on the same NTF (tests/test_model.py).
 
@@ -291,39 +284,44 @@ The whole of `.ci/run` on a clean clone took, on this 8-core machine:
 | 379cad8 | 2,008 s wall, 12,605 s user, 151 s system | 212.6 min | the same verdicts |
 | dfb5a97 | 1,720 s wall, 10,736 s user, 138 s system | 181.2 min | the same verdicts, every figure as at 379cad8 |
 | 7074a56 | 2,365 s wall, 14,226 s user, 109 s system | 238.9 min | comparator PASS, houla PASS (127 of 127 rows, 3 of 3 faults), ota PASS, string_dac PASS |
+| 5f7ab7c | 3,237 s wall, 19,288 s user, 140 s system | 323.8 min | the same verdicts and faults, every row's worst figure as at 7074a56 |
 
-The last run is 19 % over the aim of 200 min of CPU, which CI therefore does not meet at this
-revision. The charge-sharing comparator makes each whole-macro run dearer: the convert bench's two
-runs at tt took 1,461 s against 1,311 s with the comparator of commit 9f67226, run side by side on
-this machine (`signoff sim`, two cores each). The other part of the rise is the machine's spread,
-which showed as 181 to 213 min for the same work before (Design notes, N46). No solver setting
-tried saves a fifth of a whole-macro run with every printed figure unchanged (N48), so the aim needs
-a cheaper circuit in those runs. On 2 cores the last run's CPU would take about 120 min of wall
-time, and the longest chain, one corner's agree bench, about 31 min.
+The last run is 62 % over the aim of 200 min of CPU, which CI therefore does not meet at this
+revision. The repeated trims add about 1 min: the model's own Python part of the 20 runs took 57 to
+70 s of CPU with them and 10 s without, run by hand on that run's block figures. The rest of the
+rise from 238.9 min is laid to this machine, which is not proven. With the same circuit and decks
+the agree bench took 152.6 against 119.6 min and the convert bench 53.6 against 22.2 min, and the
+model bench's five runs at tt took 71 to 127 s with five cores busy (`signoff sim`, the same day)
+against at most 90 s with eight busy at 7074a56. Before, the same work showed as 181 to 213 min
+(Design notes, N46), and the charge-sharing comparator made each whole-macro run about 11 % dearer
+(N47). No solver setting tried saves a fifth of a whole-macro run with every printed figure
+unchanged (N48), so the aim needs a cheaper circuit in those runs. On 2 cores the last run's CPU
+would take about 162 min of wall time, over the 120 min that a CI run may last, and the longest
+chain, one corner's agree bench, about 40 min.
 
-The time that each bench's runs took in the CI run at commit 7074a56 (from the run folders' files,
-all eight cores busy), against the same figures at commit dfb5a97:
+The time that each bench's runs took in the CI run at commit 5f7ab7c (from the run folders' files,
+all eight cores busy), against the same figures at commit 7074a56:
 
-| Bench | Runs | Sum of run times | Longest run | At dfb5a97 (sum, longest) | Time-out |
+| Bench | Runs | Sum of run times | Longest run | At 7074a56 (sum, longest) | Time-out |
 |---|---|---|---|---|---|
-| agree (three whole-macro runs and the block decks a corner) | 4 | 119.6 min | 1,858 s | 83.2 min, 1,275 s | 150 min |
-| convert | 2 | 22.2 min | 676 s | 12.8 min, 404 s | 60 min |
-| model | 20 | 21.7 min | 90 s | 25.3 min, 85 s | 30 min |
-| offset | 44 | 12.7 min | 20 s | 10.8 min, 19 s | 10 min |
-| release | 20 | 9.0 min | 31 s | 5.7 min, 24 s | 5 min |
-| settle | 4 | 8.7 min | 136 s | 6.3 min, 103 s | 15 min |
-| power | 1 | 5.9 min | 356 s | 4.5 min, 268 s | 60 min |
-| wake | 4 | 4.8 min | 77 s | 4.1 min, 65 s | 5 min |
-| ota_match | 4 | 4.6 min | 76 s | 5.3 min, 86 s | 10 min |
-| stability | 4 | 4.5 min | 92 s | 2.2 min, 38 s | 5 min |
-| comparator | 4 | 3.6 min | 58 s | 2.7 min, 42 s | 5 min |
-| string | 44 | 2.0 min | 11 s | 2.1 min, 9 s | 5 min |
-| flow | 1 | 1.7 min | 104 s | 1.7 min, 100 s | 40 min |
-| caps, powerdown, logic | 62 | 1.1 min | 39 s | 1.1 min, 25 s | 5 to 10 min |
+| agree (three whole-macro runs and the block decks a corner) | 4 | 152.6 min | 2,366 s | 119.6 min, 1,858 s | 150 min |
+| convert | 2 | 53.6 min | 1,615 s | 22.2 min, 676 s | 60 min |
+| model | 20 | 47.0 min | 186 s | 21.7 min, 90 s | 30 min |
+| offset | 44 | 20.7 min | 40 s | 12.7 min, 20 s | 10 min |
+| release | 20 | 10.5 min | 42 s | 9.0 min, 31 s | 5 min |
+| settle | 4 | 10.6 min | 165 s | 8.7 min, 136 s | 15 min |
+| power | 1 | 5.5 min | 328 s | 5.9 min, 356 s | 60 min |
+| wake | 4 | 5.2 min | 81 s | 4.8 min, 77 s | 5 min |
+| ota_match | 4 | 8.2 min | 128 s | 4.6 min, 76 s | 10 min |
+| stability | 4 | 6.9 min | 133 s | 4.5 min, 92 s | 5 min |
+| comparator | 4 | 3.4 min | 58 s | 3.6 min, 58 s | 5 min |
+| string | 44 | 2.3 min | 14 s | 2.0 min, 11 s | 5 min |
+| flow | 1 | 1.7 min | 100 s | 1.7 min, 104 s | 40 min |
+| caps, powerdown, logic | 62 | 1.1 min | 31 s | 1.1 min, 39 s | 5 to 10 min |
 
-Every time-out is at least 1.5 times the longest run here and in the runs at dfb5a97 and 379cad8
-(longest agree run 1,564 s, model 104 s, convert 530 s at 379cad8). The planted faults took
-172 s of wall time, and
+Every time-out is at least 1.5 times the longest run here and in the runs at 7074a56, dfb5a97 and
+379cad8 (longest agree run 1,564 s, model 104 s, convert 530 s at 379cad8). The planted faults took
+287 s of wall time, and
 the comparator's, the OTA's and the string's own sign-offs a few minutes together. The side-by-side
 runs of earlier revisions are in Design notes, N26, N29 and N41.
 

@@ -60,8 +60,8 @@ procedure (see Gain trim procedure) checks the trim pins by the 3.0 % span betwe
 codes 0 and 15, read from triangle-weighted 1024-code means, estimates the gain at code 8 from plain
 1024-code means at +-80 % of full scale after 64 settling samples, picks the nearest code, and
 rejects a part whose remeasured error exceeds 0.25 %. On the model the span of a good part reads
-within 0.006 % of 3.0 % whatever the part converted before its trim, and the smallest stuck pin
-takes 0.2 % off it (model bench at tt and runs outside CI, Gain trim procedure).
+within 0.008 % of 3.0 % whatever the part converted before its trim, and the smallest stuck pin
+takes 0.2 % off it (model bench in the CI run of 5f7ab7c and runs outside CI, Gain trim procedure).
 
 ## Layout
 
@@ -85,7 +85,7 @@ signoff/comparator.toml, signoff/string_dac.toml) at this revision.
 The table below is written by doc/plots/table.py from the values of the sign-off run that it names.
 
 <!-- TABLE -->
-Every figure is the worst over the corners and samples of its row, from the CI run of 7074a56.
+Every figure is the worst over the corners and samples of its row, from the CI run of 5f7ab7c.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ Every figure is the worst over the corners and samples of its row, from the CI r
 | C2d/Cf2 (n side) against the drawn 1/4, ppm, sigma over the samples (schematic, ac run on the unit arrays of the integrator network) | at most 3333 ppm | 742.8 | fast_hot, sigma of 30 samples | schematic |
 | String level sigma, each of +-t and +-t/2 at every trim code (20 samples) | at most 100 ppm | 45.88 | slow_cold, sigma of 20 samples | string extracted |
 | String +t/2 against t/2 sigma at every trim code (20 samples) | at most 100 ppm | 50.56 | slow_cold, sigma of 20 samples | string extracted |
-| Parts that the production trim procedure rejects, on the model with fixed-seed mismatch from the block benches: a good part must pass | at most 0 | 0 | tt sample 1 | model, block figures from transistors (OTA, comparators and string extracted) |
+| Trims that reject a good part, on the model with fixed-seed mismatch from the block benches: each sample is trimmed once from reset and 200 times more, each time with its own noise and from the state that a DC input drawn within +-80% of full scale leaves after 0 to 199 samples | at most 0 | 0 | tt sample 1 | model, block figures from transistors (OTA, comparators and string extracted) |
 | Integrator 2 step from reset for a full-scale input on the extracted OTA against the same run on the OTA's schematic, relative difference (extracted and schematic OTA, comparators and string extracted, the rest schematic) | at most 0.5 % | 0.4122 | fast_hot | transistors, OTA, comparators and string extracted |
 | Worst setup or hold slack of the routed control logic, slow corner at -40 C (ss_n40C_1v60), 5% derate | at least 0 ns | 0.2925 | ss_n40C_1v60 Liberty | routed netlist (OpenROAD) |
 <!-- END TABLE -->

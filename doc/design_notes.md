@@ -897,5 +897,8 @@ string).
   specification, and the records are the same, so every code chosen and every other model figure at
   tt is unchanged to the printed digits.
 - Result: at tt the spans read 2.9953 to 3.0056 % (0.0013 to 0.0014 % sigma) and no trim of 1,005
-  rejected a good part (`signoff sim`). On the nominal blocks above, 0 of 2,000 with 0.0009 % sigma,
-  and TRIM[0] stuck low or high reads 2.795 to 2.805 % (300 trims each, run outside CI).
+  rejected a good part (`signoff sim`). In the CI run of 5f7ab7c no trim of 4,020 did, at any
+  corner, and the spans read 2.9922 to 3.0062 % (0.0012 to 0.0016 % sigma for each part, the range
+  from its trims run again by hand on that run's block figures). On the nominal blocks above, 0 of
+  2,000 with 0.0009 % sigma, and TRIM[0] stuck low or high reads 2.795 to 2.805 % (300 trims each,
+  run outside CI). The repeated trims cost about 1 min of CPU over the 20 model runs.

@@ -30,8 +30,8 @@ reads 0.015 % low, with a scatter of 0.018 % (one sigma) from seed to seed.
 
 ## Span estimate
 
-The span check takes the same records at codes 0 and 15, but weights the 1024 levels of each by a
-triangle, w_n = min(n + 1, 1024 - n) for n = 0 to 1023, and divides by the sum of the weights
+The span check runs the gain measurement above at codes 0 and 15, but weights the 1024 levels of
+each record by a triangle, w_n = min(n + 1, 1024 - n) for n = 0 to 1023, and divides by the sum of the weights
 (262,656). A plain mean of a second-order loop's codes carries the change of the first integrator's
 state across its window. In the ideal loop without noise this moved single 1024-code means at +-80 %
 of full scale by up to 0.05 % of full scale (0.024 % sigma over 4,000 means from converted states,
@@ -44,13 +44,13 @@ We trimmed good parts and parts with TRIM[0] stuck after each had converted a DC
 
 | Parts | Trims | Span read | Scatter (one sigma) | Run |
 |---|---|---|---|---|
-| the five mismatch samples at tt | 200 each | 2.9953 to 3.0056 % | 0.0013 to 0.0014 % | model bench at tt (`signoff sim`), the range read from its trims run again by hand on its block figures |
+| the five mismatch samples at each of the four corners | 200 each | 2.9922 to 3.0062 % | 0.0012 to 0.0016 % | model bench in the CI run of 5f7ab7c, the range read from its trims run again by hand on that run's block figures |
 | nominal blocks at 85 C, own errors spread over +-0.5 %, comparator offsets of 7.4 mV sigma | 2,000 | 2.9972 to 3.0028 % | 0.0009 % | model, run once outside CI |
 | nominal blocks at 85 C, own errors over +-0.5 %, TRIM[0] stuck low | 300 | 2.8006 to 2.8053 % | 0.0009 % | model, run once outside CI |
 | the same, TRIM[0] stuck high | 300 | 2.7949 to 2.7995 % | 0.0009 % | model, run once outside CI |
 
-A good part therefore lies at least 70 sigma inside the 0.1 % window, and a part with TRIM[0] stuck
-over 100 sigma outside it. No good part was rejected in these runs.
+A good part therefore lies about 60 sigma or more inside the 0.1 % window, and a part with TRIM[0]
+stuck over 100 sigma outside it. No good part was rejected in these runs.
 
 ## Steps
 
@@ -80,7 +80,8 @@ The span check rejects it in step 1, and step 4 would reject it anyway.
 ## Tests
 
 The procedure's tests (tests/test_trim.py) run it on the model with the kT/C noise of 85 C. They
-check the triangle mean against known answers and refuse a short, empty or non-finite record. They
+check the triangle mean against known answers, and the estimators refuse a short, empty or
+non-finite record. They
 cover every trim pin stuck high and stuck low, whose span must read within 0.02 % of its
 3.0 % less the pin's step, the TRIM[3] case above, good parts with own errors
 from -1.0 % to +1.2 % (which must pass), and good parts at -2.0 % and +2.3 % (which must be rejected).
